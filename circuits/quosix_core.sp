@@ -1,0 +1,25 @@
+* QUOSIX core: two LNAs and six passive mixers on the six-phase map
+.subckt quosix_core vdd vss rfp rfn g1p g2p g3p g1n g2n g3n bap ban bbp bbn bcp bcn
++ ref025 ref06 ibl1 ibl2
+
+* LNAs in parallel on the RF pins
+xlna1 vdd vss rfp rfn l1p l1n ref025 ref06 ibl1 quosix_lna
+xlna2 vdd vss rfp rfn l2p l2n ref025 ref06 ibl2 quosix_lna
+
+* phase map: each BB1 takes LNA 1 on one phase pair and LNA 2 on the next
+xmx_a1 l1p l1n bap ban g1p g1n vss quosix_mixer
+xmx_a2 l2p l2n bap ban g2p g2n vss quosix_mixer
+xmx_b1 l1p l1n bbp bbn g2p g2n vss quosix_mixer
+xmx_b2 l2p l2n bbp bbn g3p g3n vss quosix_mixer
+xmx_c1 l1p l1n bcp bcn g3p g3n vss quosix_mixer
+* lo1n leads here, so mx_c2 runs on the reversed first pair
+xmx_c2 l2p l2n bcp bcn g1n g1p vss quosix_mixer
+
+* mixer-to-BB1 routing, estimated
+xwbap bap vss cparasitic c=40f
+xwban ban vss cparasitic c=40f
+xwbbp bbp vss cparasitic c=40f
+xwbbn bbn vss cparasitic c=40f
+xwbcp bcp vss cparasitic c=40f
+xwbcn bcn vss cparasitic c=40f
+.ends quosix_core

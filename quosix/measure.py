@@ -1,0 +1,231 @@
+"""Tone measurement on ngspice output, and the figures of the receiver benches."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# reading wrdata files
+
+def read_wrdata(path):
+    """Read a file written by ngspice `wrdata` with wr_singlescale and wr_vecnames set.
+
+    Returns a dict from column name to a numpy array. The first column is the scale.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: empty or too short ({len(lines)} lines)")
+    names = lines[0]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names in {names}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {fields}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: the scale does not rise")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(data, name, path="data"):
+    if name not in data:
+        raise MeasureError(f"{path}: no column {name} (has {sorted(data)})")
+    return data[name]
+
+
+# single-bin DFT
+
+def tone(time, value, freq, start, stop):
+    """Complex amplitude A exp(j phi) of the tone A cos(2 pi f t + phi) in value(time).
+
+    The window [start, stop] must hold a whole number of periods of freq. Samples may be
+    unevenly spaced (ngspice time steps): the integral is taken by the trapezoid rule over
+    the samples, with the window ends placed by linear interpolation.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size != value.size or time.size < 2:
+        raise MeasureError("tone: time and value differ in length or are too short")
+    if freq <= 0 or stop <= start:
+        raise MeasureError("tone: needs freq > 0 and stop > start")
+    periods = (stop - start) * freq
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise MeasureError(f"tone: the window holds {periods:.6f} periods, not a whole number")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"tone: window {start:g}..{stop:g} outside the data {time[0]:g}..{time[-1]:g}")
+
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    phase = 2 * np.pi * freq * t
+    duration = stop - start
+    in_phase = 2 / duration * np.trapezoid(v * np.cos(phase), t)
+    quadrature = 2 / duration * np.trapezoid(v * np.sin(phase), t)
+    # A cos(wt + phi) = A cos(phi) cos(wt) - A sin(phi) sin(wt)
+    return complex(in_phase, -quadrature)
+
+
+def db(ratio):
+    if ratio <= 0 or not math.isfinite(ratio):
+        raise MeasureError(f"db: ratio {ratio} is not positive")
+    return 20 * math.log10(ratio)
+
+
+def worst(values, kind):
+    """The worst of named figures: 'min' for a figure with a lower limit, 'max' for an upper one."""
+    values = dict(values)
+    if not values:
+        raise MeasureError("worst: nothing to pick from")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"worst: {name} is {value}")
+    if kind == "min":
+        name = min(values, key=lambda key: values[key])
+    elif kind == "max":
+        name = max(values, key=lambda key: values[key])
+    else:
+        raise MeasureError(f"worst: kind {kind!r} is neither min nor max")
+    return name, values[name]
+
+
+def phase_error(first, second, expected_deg):
+    """Deviation in degrees of the phase of second relative to first from expected_deg, wrapped to +-180."""
+    step = math.degrees(np.angle(second / first))
+    return (step - expected_deg + 180) % 360 - 180
+
+
+# receiver benches
+
+WINDOW = (100e-9, 200e-9)
+OFFSET = 10e6
+OUTPUTS = ("out1", "out2", "out3")
+STAGE1 = ("xrx.va", "xrx.vb", "xrx.vc")
+
+# Phase of each output relative to out1, for an RF tone above fLO. The ideal switching
+# model gives out2 and out3 behind out1 by 60 and 120 degrees.
+EXPECTED_PHASE = {"out2": -60.0, "out3": -120.0}
+
+
+def read_params(path):
+    """Read `name = value` lines that a deck printed to a file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    params = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            if "=" not in line:
+                raise MeasureError(f"{path}: unparsed line {line.strip()!r}")
+            name, value = line.split("=", 1)
+            try:
+                params[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: unparsed value in {line.strip()!r}") from None
+    return params
+
+
+def differential_tone(data, node, freq, path):
+    time = column(data, "time", path)
+    signal = column(data, f"v({node}p)", path) - column(data, f"v({node}n)", path)
+    return tone(time, signal, freq, *WINDOW)
+
+
+def receive_figures(folder):
+    params = read_params(os.path.join(folder, "receive_params.txt"))
+    flo = params["flo"]
+    vdd = params["vdd"]
+    source = params["vsource"]
+    files = {name: os.path.join(folder, f"receive_{name}.txt") for name in ("fund", "third")}
+    fund = read_wrdata(files["fund"])
+    third = read_wrdata(files["third"])
+
+    rf_fund = differential_tone(fund, "rf", flo + OFFSET, files["fund"])
+    out_fund = {name: differential_tone(fund, name, OFFSET, files["fund"]) for name in OUTPUTS + STAGE1}
+    out_third = {name: differential_tone(third, name, OFFSET, files["third"]) for name in OUTPUTS + STAGE1}
+
+    figures = {}
+    gains = {name: db(abs(out_fund[name]) / abs(rf_fund)) for name in OUTPUTS}
+    figures["gain_db"] = worst(gains, "min")[1]
+    # both tones have the same available power, so HR3 is the ratio of the outputs
+    hr3 = {name: db(abs(out_fund[name]) / abs(out_third[name])) for name in OUTPUTS}
+    figures["hr3_db"] = worst(hr3, "min")[1]
+    hr3_stage1 = {name: db(abs(out_fund[name]) / abs(out_third[name])) for name in STAGE1}
+    figures["hr3_stage1_db"] = worst(hr3_stage1, "min")[1]
+    errors = {name: abs(phase_error(out_fund["out1"], out_fund[name], expected))
+              for name, expected in EXPECTED_PHASE.items()}
+    figures["phase_err_deg"] = worst(errors, "max")[1]
+    time = column(fund, "time", files["fund"])
+    supply = column(fund, "i(vdd)", files["fund"])
+    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    current = -np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    figures["power_mw"] = current * vdd * 1e3
+    figures["source_v"] = source
+    for name in OUTPUTS:
+        figures[f"gain_{name}_db"] = gains[name]
+        figures[f"hr3_{name}_db"] = hr3[name]
+    return figures
+
+
+def blocker_figures(folder):
+    files = {name: os.path.join(folder, f"blocker_{name}.txt") for name in ("clean", "blocked")}
+    clean = read_wrdata(files["clean"])
+    blocked = read_wrdata(files["blocked"])
+    drops = {}
+    for name in OUTPUTS:
+        before = abs(differential_tone(clean, name, OFFSET, files["clean"]))
+        after = abs(differential_tone(blocked, name, OFFSET, files["blocked"]))
+        drops[name] = db(before) - db(after)
+    return {"desense_db": worst(drops, "max")[1]}
+
+
+def s11_figures(folder):
+    params = read_params(os.path.join(folder, "s11_params.txt"))
+    path = os.path.join(folder, "s11_wave.txt")
+    data = read_wrdata(path)
+    freq = params["ftone"]
+    window = (params["tstart"], params["tstop"])
+    time = column(data, "time", path)
+    voltage = tone(time, column(data, "v(rfp)", path) - column(data, "v(rfn)", path), freq, *window)
+    # the source current enters rfp through the 50 ohm resistor
+    current = tone(time, column(data, "i(vsense)", path), freq, *window)
+    impedance = voltage / current
+    reflection = (impedance - 100) / (impedance + 100)
+    return {"s11_db": db(abs(reflection)), "zin_real_ohm": impedance.real, "zin_imag_ohm": impedance.imag}
+
+
+FIGURES = {"receive": receive_figures, "blocker": blocker_figures, "s11": s11_figures}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[0] not in FIGURES:
+        print(f"usage: python3 -m quosix.measure {{{','.join(FIGURES)}}} FOLDER", file=sys.stderr)
+        return 2
+    try:
+        figures = FIGURES[argv[0]](argv[1])
+    except (MeasureError, KeyError) as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

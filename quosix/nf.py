@@ -1,0 +1,216 @@
+"""DSB noise figure estimate of the receiver at a 4 MHz offset, from .noise with the LO static.
+
+ngspice has no periodic noise analysis, so this is an estimate and is printed as one. With
+lo1p held high, LNA 1 feeds BB1 A. The bench senses the differential current into BB1 A
+(a 0 V source and a 1-ohm CCVS in a copy of the netlist) and takes its noise at fLO and at
+the harmonics 5, 7, 11 and 13 fLO, each offset by 4 MHz. The effective LO of a first-stage
+path is one third on in each half period, with Fourier coefficients
+b_k = (4 / (k pi)) sin(k pi / 3), so noise at k fLO folds in with weight (b_k / b_1)^2 = 1 / k^2
+and the third harmonic has none. The baseband stages add their own output noise at 4 MHz,
+referred to the input through b_1 and the transimpedance from BB1 A's input to out1.
+
+    F = sum_k (b_k / b_1)^2 N(k fLO) / N_source(fLO) + N_bb / (b_1^2 / 2 * 3 |Z|^2 N_source(fLO))
+
+The factor 3 is (0.866 / 0.5)^2: the signal reaches out1 through both VA and VC, the test
+current through VA alone.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+from quosix import netlist
+from quosix.netlist import NetlistError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PARENTS = ["quosix_core", "quosix_bb1", "quosix_sum", "quosix_rx"]
+HARMONICS = (1, 5, 7, 11, 13)
+OFFSET = 4e6
+
+
+class NoiseError(Exception):
+    pass
+
+
+def fourier(k):
+    """Fundamental-normalised coefficient of the one-third-duty effective LO at harmonic k."""
+    if k % 2 == 0:
+        return 0.0
+    return 4 / (k * math.pi) * math.sin(k * math.pi / 3)
+
+
+def sensed_netlist(text):
+    """Sense the current from the mixers into BB1 A, and add a test current source there."""
+    lines = netlist.logical_lines(text)
+    bb1a = netlist.instances_of(lines, "quosix_rx", "quosix_bb1")[0]
+    for side in ("p", "n"):
+        net = f"ba{side}"
+        lines = netlist.move_terminals(lines, "quosix_rx", net, netlist.only(bb1a), f"{net}_sense", [
+            f"vsense_{side} {net} {net}_sense 0",
+            f"hsense_{side} noise_{side} vss vsense_{side} 1",
+        ])
+    start, end = netlist.subckt_body(lines, "quosix_rx")
+    lines.insert(end, "itest ban_sense bap_sense dc 0 ac 0")
+    return lines, bb1a
+
+
+def fixture():
+    path = os.path.join(ROOT, "benches", "fixture_rx.inc")
+    with open(path) as handle:
+        body = [line for line in handle.read().split("\n") if not line.lower().startswith(".include")]
+    return [".param flo=1e9 frf=1.01e9 vhalf=0 fblk=1e9 vblk=0"] + body
+
+
+def control(flo):
+    lines = [".control", "set num_threads=1", "option numdgt=12",
+             "alter @vlo1p[pulse] = [ $&vddval $&vddval 0 25p 25p 1n 2n ]", "op"]
+    # each noise run makes a spectrum plot and an integrated one: noise1, noise2, noise3, ...
+    for run, k in enumerate(HARMONICS):
+        freq = k * flo + OFFSET
+        lines += [f"noise v(xrx.noise_p, xrx.noise_n) vsp lin 1 {freq:.6e} {freq:.6e} 1",
+                  f"setplot noise{2 * run + 1}", f"print all > nf_rf_{k}.txt"]
+    lines += [f"noise v(out1p, out1n) vsp lin 1 {OFFSET:.6e} {OFFSET:.6e} 1",
+              f"setplot noise{2 * len(HARMONICS) + 1}", "print all > nf_bb.txt",
+              "alter @i.xrx.itest[acmag] = 1",
+              f"ac lin 1 {OFFSET:.6e} {OFFSET:.6e}",
+              "let zre = real(v(out1p) - v(out1n))",
+              "let zim = imag(v(out1p) - v(out1n))",
+              "print zre zim > nf_z.txt", ".endc", ".end"]
+    return lines
+
+
+def read_print(path):
+    """Read `name = value` lines that ngspice `print all` wrote for a one-point analysis."""
+    if not os.path.isfile(path):
+        raise NoiseError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\s*(\S.*?)\s+=\s+(\S+)\s*$", line)
+            if match:
+                try:
+                    values[match[1]] = float(match[2])
+                except ValueError:
+                    raise NoiseError(f"{path}: unparsed value in {line.strip()!r}") from None
+    if not values:
+        raise NoiseError(f"{path}: empty or garbled")
+    return values
+
+
+def components(values):
+    """Noise components (V^2/Hz) by name: every onoise entry that is not a total of others."""
+    names = [name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"]
+    leaves = {}
+    for name in names:
+        if any(other != name and other.startswith(name + "_") for other in names):
+            continue
+        leaves[name] = values[name] ** 2
+    if "onoise_spectrum" not in values:
+        raise NoiseError("no onoise_spectrum in the noise run")
+    return values["onoise_spectrum"] ** 2, leaves
+
+
+GROUPS = [
+    ("source", re.compile(r"^onoise_rs[pn]\b")),
+    ("lna_return", re.compile(r"\.xlna\d\.xrdc")),
+    ("lna_cg", re.compile(r"\.xlna\d\.xmcg")),
+    ("lna_cs", re.compile(r"\.xlna\d\.xmcs")),
+    ("lna_other", re.compile(r"\.xlna\d\.")),
+    ("switches", re.compile(r"\.xmx_")),
+]
+
+
+def group(name):
+    for label, pattern in GROUPS:
+        if pattern.search(name):
+            return label
+    return "other"
+
+
+def silent_resistors(leaves):
+    """rppd instances in the LNAs whose body makes no thermal noise at all."""
+    totals = {}
+    for name, value in leaves.items():
+        if ".xlna" in name and "body thermal" in name:
+            totals[name] = value
+    if not totals:
+        raise NoiseError("no rppd body thermal noise found in the LNAs")
+    return sorted(name for name, value in totals.items() if not value > 0)
+
+
+def estimate(folder, flo):
+    folded = 0.0
+    shares = {}
+    source_fund = None
+    for k in HARMONICS:
+        total, leaves = components(read_print(os.path.join(folder, f"nf_rf_{k}.txt")))
+        if k == 1:
+            silent = silent_resistors(leaves)
+            if silent:
+                raise NoiseError(f"rppd with no thermal noise: {', '.join(silent[:4])}")
+            source_fund = sum(value for name, value in leaves.items() if group(name) == "source")
+            if not source_fund > 0:
+                raise NoiseError("the source resistors make no noise at fLO")
+        weight = (fourier(k) / fourier(1)) ** 2
+        folded += weight * total
+        for name, value in leaves.items():
+            label = group(name)
+            shares[label] = shares.get(label, 0.0) + weight * value
+    baseband_total, _ = components(read_print(os.path.join(folder, "nf_bb.txt")))
+    z = read_print(os.path.join(folder, "nf_z.txt"))
+    # the test current is +1 A into bap and -1 A into ban: 2 A differential
+    impedance = math.hypot(z["zre"], z["zim"]) / 2
+    if not impedance > 0:
+        raise NoiseError("no transimpedance from BB1 A to out1")
+    signal_out = fourier(1) ** 2 / 2 * 3 * impedance ** 2 * source_fund
+    factor_front = folded / source_fund
+    factor_baseband = baseband_total / signal_out
+    figures = {"nf_est_db": 10 * math.log10(factor_front + factor_baseband),
+               "nf_front_factor": factor_front, "nf_baseband_factor": factor_baseband,
+               "nf_transimpedance_ohm": impedance}
+    for label, value in sorted(shares.items()):
+        figures[f"nf_{label}_factor"] = value / source_fund
+    return figures
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        cells = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"nf: {missing} is not set", file=sys.stderr)
+        return 2
+    flo = float(os.environ.get("SIGNOFF_FLO", "1e9"))
+    try:
+        with open(cells) as handle:
+            text = handle.read()
+        for name in PARENTS:
+            with open(os.path.join(ROOT, "circuits", f"{name}.sp")) as handle:
+                text += "\n" + handle.read()
+        lines, _ = sensed_netlist(text)
+        deck = ["QUOSIX noise estimate, static LO", f".include {header}", ".csparam vddval={vdd}"]
+        deck += lines + fixture() + control(flo)
+        path = os.path.join(folder, "nf.sp")
+        with open(path, "w") as handle:
+            handle.write("\n".join(deck) + "\n")
+        with open(os.path.join(folder, "nf.log"), "w") as log:
+            done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        with open(os.path.join(folder, "nf.log")) as log:
+            bad = [line for line in log if re.search(r"^\s*(Error|Fatal)\b|Timestep too small|aborted", line)]
+        if done.returncode != 0 or bad:
+            raise NoiseError(f"ngspice failed: {bad[:3] or done.returncode}")
+        figures = estimate(folder, flo)
+    except (NoiseError, NetlistError, OSError) as error:
+        print(f"nf error: {error}", file=sys.stderr)
+        return 1
+    print("# estimate: .noise with a static LO, folded with the effective LO's Fourier coefficients")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,172 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from quosix import measure
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def sampled(amplitude, freq, phase, start=0.0, stop=200e-9, points=40001, uneven=False):
+    time = np.linspace(start, stop, points)
+    if uneven:
+        # ngspice-like uneven steps, dense near some points
+        stretch = np.linspace(0, 1, points)
+        time = start + (stop - start) * (stretch + 0.02 * np.sin(2 * np.pi * 7 * stretch) / (2 * np.pi * 7))
+    return time, amplitude * np.cos(2 * np.pi * freq * time + phase)
+
+
+# single-bin DFT
+
+def test_amplitude_and_phase_exact():
+    time, value = sampled(0.0123, 10e6, 0.7)
+    result = measure.tone(time, value, 10e6, 100e-9, 200e-9)
+    assert abs(abs(result) - 0.0123) < 1e-6 * 0.0123
+    assert abs(np.angle(result) - 0.7) < 1e-6
+
+
+def test_uneven_steps():
+    time, value = sampled(1.0, 10e6, -2.0, uneven=True, points=200001)
+    result = measure.tone(time, value, 10e6, 100e-9, 200e-9)
+    assert abs(abs(result) - 1.0) < 1e-6
+    assert abs(np.angle(result) + 2.0) < 1e-6
+
+
+def test_other_bins_rejected():
+    time = np.linspace(0, 200e-9, 80001)
+    value = 0.5 * np.cos(2 * np.pi * 10e6 * time) + 3.0 * np.cos(2 * np.pi * 20e6 * time + 1) + 0.8
+    result = measure.tone(time, value, 10e6, 100e-9, 200e-9)
+    assert abs(abs(result) - 0.5) < 1e-6
+
+
+def test_factor_two_caught():
+    time, value = sampled(2.0, 10e6, 0.0)
+    result = measure.tone(time, value, 10e6, 100e-9, 200e-9)
+    assert abs(abs(result) - 1.0) > 0.5
+
+
+def test_swapped_sign_caught():
+    time, value = sampled(1.0, 10e6, 0.3)
+    positive = measure.tone(time, value, 10e6, 100e-9, 200e-9)
+    negative = measure.tone(time, -value, 10e6, 100e-9, 200e-9)
+    assert abs(positive + negative) < 1e-9
+    assert abs(abs(measure.phase_error(positive, negative, 0.0)) - 180) < 1e-6
+
+
+def test_swapped_edge_caught():
+    # a sine that starts on the falling edge reads 180 degrees from one on the rising edge
+    time = np.linspace(0, 200e-9, 40001)
+    rising = measure.tone(time, np.sin(2 * np.pi * 10e6 * time), 10e6, 100e-9, 200e-9)
+    falling = measure.tone(time, -np.sin(2 * np.pi * 10e6 * time), 10e6, 100e-9, 200e-9)
+    assert abs(np.angle(rising) + math.pi / 2) < 1e-6
+    assert abs(np.angle(falling) - math.pi / 2) < 1e-6
+
+
+def test_window_must_hold_whole_periods():
+    time, value = sampled(1.0, 10e6, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, value, 10e6, 100e-9, 195e-9)
+
+
+def test_window_outside_data():
+    time, value = sampled(1.0, 10e6, 0.0, stop=150e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, value, 10e6, 100e-9, 200e-9)
+
+
+def test_phase_error_wraps():
+    first = complex(1, 0)
+    second = np.exp(-1j * math.radians(59.0))
+    assert abs(measure.phase_error(first, second, -60.0) - 1.0) < 1e-9
+    assert abs(measure.phase_error(first, np.exp(1j * math.radians(179.0)), -179.0) + 2.0) < 1e-9
+
+
+# worst-case picker
+
+@pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a")])
+def test_worst_min_both_orders(order):
+    values = {"a": 41.0, "b": 38.5, "c": 45.0}
+    assert measure.worst([(name, values[name]) for name in order], "min") == ("b", 38.5)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_max_both_orders(order):
+    values = {"a": 0.2, "b": 1.3}
+    assert measure.worst([(name, values[name]) for name in order], "max") == ("b", 1.3)
+
+
+def test_worst_refuses_nan_and_empty():
+    with pytest.raises(measure.MeasureError):
+        measure.worst({"a": float("nan"), "b": 1.0}, "min")
+    with pytest.raises(measure.MeasureError):
+        measure.worst({}, "min")
+
+
+# files
+
+def test_read_good_file():
+    data = measure.read_wrdata(os.path.join(CASES, "wrdata_good.txt"))
+    assert list(data) == ["time", "v(out1p)", "v(out1n)"]
+    assert data["v(out1n)"][2] == pytest.approx(0.2503)
+
+
+@pytest.mark.parametrize("name", ["missing.txt", "wrdata_empty.txt", "wrdata_garbled.txt",
+                                  "wrdata_short_row.txt", "wrdata_time_back.txt"])
+def test_bad_files_fail(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, name))
+
+
+def test_garbled_params_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.read_params(os.path.join(CASES, "params_garbled.txt"))
+
+
+def test_command_fails_on_missing_folder(capsys):
+    assert measure.main(["receive", os.path.join(CASES, "no_such_folder")]) == 1
+    assert "measure error" in capsys.readouterr().err
+
+
+# receive figures on a synthetic run with a known answer
+
+def write_run(folder, out_fund, out_third, rf_amplitude, flo=1e9):
+    time = np.linspace(0, 200e-9, 20001)
+    frf = flo + 10e6
+
+    def columns(outputs, rf):
+        cols = {"time": time, "v(rfp)": rf / 2 * np.cos(2 * np.pi * frf * time),
+                "v(rfn)": -rf / 2 * np.cos(2 * np.pi * frf * time)}
+        for name, (amplitude, phase) in outputs.items():
+            wave = amplitude / 2 * np.cos(2 * np.pi * 10e6 * time + phase)
+            cols[f"v({name}p)"] = 0.25 + wave
+            cols[f"v({name}n)"] = 0.25 - wave
+        cols["i(vdd)"] = np.full_like(time, -0.025)
+        return cols
+
+    for label, outputs, rf in (("fund", out_fund, rf_amplitude), ("third", out_third, rf_amplitude)):
+        cols = columns(outputs, rf)
+        with open(os.path.join(folder, f"receive_{label}.txt"), "w") as handle:
+            handle.write(" ".join(cols) + "\n")
+            for row in zip(*cols.values()):
+                handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    with open(os.path.join(folder, "receive_params.txt"), "w") as handle:
+        handle.write(f"flo = {flo}\nvdd = 1.2\nvsource = 0.00447\n")
+
+
+def test_receive_known_answer(tmp_path):
+    fund = {"out1": (0.2, 0.0), "out2": (0.2, -math.pi / 3), "out3": (0.1, -2 * math.pi / 3 + 0.01),
+            "xrx.va": (0.3, 0.0), "xrx.vb": (0.3, 1.0), "xrx.vc": (0.3, 2.0)}
+    third = {"out1": (0.002, 0.0), "out2": (0.0002, 0.0), "out3": (0.0001, 0.0),
+             "xrx.va": (0.003, 0.0), "xrx.vb": (0.03, 0.0), "xrx.vc": (0.0003, 0.0)}
+    write_run(str(tmp_path), fund, third, rf_amplitude=0.01)
+    figures = measure.receive_figures(str(tmp_path))
+    # worst gain is out3: 0.1 / 0.01
+    assert figures["gain_db"] == pytest.approx(20.0, abs=1e-6)
+    # worst HR3 is out1: 0.2 / 0.002
+    assert figures["hr3_db"] == pytest.approx(40.0, abs=1e-6)
+    # worst first-stage HR3 is vb: 0.3 / 0.03
+    assert figures["hr3_stage1_db"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["phase_err_deg"] == pytest.approx(math.degrees(0.01), abs=1e-6)
+    assert figures["power_mw"] == pytest.approx(30.0, rel=1e-9)
