@@ -74,6 +74,7 @@ let copies = 50
 let period = 1/flo
 let tstop = tstart + 2*period
 
+* run
 save v(src) i(vsupply)
 let k = 1
 while k <= copies
@@ -122,7 +123,7 @@ while k < copies
 end
 meas tran supply avg i(vsupply) from=$&from to=$&from+$&period
 
-* copy k+1 stands in for the next phase, one sixth of a period later
+* gap between phases, with copy k+1 standing in for the phase after copy k
 let next_on = turn_on
 let k = 0
 while k < copies - 1
@@ -132,6 +133,7 @@ end
 let next_on[copies-1] = turn_on[0]
 let gap = vecmin(next_on + period/6 - turn_off)
 
+* figures
 let phase_delay = (rise_delay + fall_delay)/2
 let delay_rise_ps = mean(rise_delay)*1e12
 let delay_fall_ps = mean(fall_delay)*1e12
@@ -141,7 +143,7 @@ let skew_rise_ps = stddev(rise_delay)*1e12
 let skew_fall_ps = stddev(fall_delay)*1e12
 let skew_phase_ps = stddev(phase_delay)*1e12
 let amplitude_v = vecmin(peak)
-let above_ps = vecmin(above)*1e12
+let time_above_ps = vecmin(above)*1e12
 let gap_ps = gap*1e12
 let supply_ma = -supply/copies*1e3
 echo "delay_rise_ps = $&delay_rise_ps"
@@ -152,7 +154,7 @@ echo "skew_rise_ps = $&skew_rise_ps"
 echo "skew_fall_ps = $&skew_fall_ps"
 echo "skew_phase_ps = $&skew_phase_ps"
 echo "amplitude_v = $&amplitude_v"
-echo "above_ps = $&above_ps"
+echo "time_above_ps = $&time_above_ps"
 echo "gap_ps = $&gap_ps"
 echo "supply_ma = $&supply_ma"
 .endc

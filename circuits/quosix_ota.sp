@@ -6,7 +6,7 @@ xmb ibias ibias vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; 12.5 uA per 5 um finger
 
 * input stage
 xmt tail ibias vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 ; 0.96 mA, long L for low gds
-xmip dp inp tail tail sg13_lv_pmos w=320u l=0.2u ng=32 ; gm/Id 15, 7.8 mS
+xmip dp inp tail tail sg13_lv_pmos w=320u l=0.2u ng=32 ; 0.48 mA at gm/Id 15.6
 xmin dn inn tail tail sg13_lv_pmos w=320u l=0.2u ng=32
 xmlp dp cmr vss vss sg13_lv_nmos w=30u l=0.5u ng=12 ; 360 uA, tracks the tail
 xmln dn cmr vss vss sg13_lv_nmos w=30u l=0.5u ng=12
@@ -53,7 +53,8 @@ xrc cmd cmc vss rppd w=1u l=1u ; 330 ohm
 * lock-up recovery
 * If the outputs rise far above vcm the inputs follow and the input pair turns
 * off, so the CMFB alone cannot pull the first stage back up. This comparator
-* trips about 40 mV above vcm and pulls dp and dn high until the outputs return.
+* trips when the output common mode is about 0.1 V above vcm and pulls dp and
+* dn high until the outputs come back.
 xmkt ktail ibias vdd vdd sg13_lv_pmos w=10u l=0.2u ng=2 ; 25 uA
 xmk1 vss ocm ktail vdd sg13_lv_pmos w=6u l=0.2u ng=1 ; 3:1 sets the trip offset
 xmk2 kn vcm ktail vdd sg13_lv_pmos w=2u l=0.2u ng=1

@@ -27,8 +27,10 @@ def element_nodes(tokens):
     if kind == "x":
         plain = [index for index, token in enumerate(tokens) if "=" not in token]
         return list(range(1, plain[-1])), tokens[plain[-1]]
-    if kind in "rcvil":
+    if kind in "rcvilfh":
         return [1, 2], None
+    if kind in "eg":
+        return [1, 2, 3, 4], None
     if kind == "m":
         return [1, 2, 3, 4], None
     raise NetlistError(f"cannot read the nodes of {' '.join(tokens)!r}")
