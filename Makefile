@@ -2,26 +2,25 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all receive test pytest signoff cputime clean
+.PHONY: all test pytest signoff cputime clean
 
-all: receive
-
-receive:
-	signoff sim signoff/quosix.toml receive --corner tt
+# the receiver at tt, nominal devices
+all:
+	signoff sim signoff/quosix.toml receive --corner tt --samples 0
 
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole. SIGNOFF OPEN passes here only because each open item
-# stands in signoff/pending with its reason, which is printed below.
-signoff: | build
-	@status=0; \
+# Every configuration runs whole. SIGNOFF OPEN passes here because each open item stands
+# in signoff/pending with its reason, and the list is printed after the runs.
+signoff:
+	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; \
-	  cat build/signoff-$$(basename $$config .toml).log; \
-	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config 2>&1 | tee $$log; \
+	  verdict=$$(tail -n 1 $$log); \
 	  case "$$verdict" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	    *) echo "make: $$config ended: $$verdict"; status=1 ;; \
@@ -30,12 +29,7 @@ signoff: | build
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-build/signoff-%.log: | build
-build:
-	mkdir -p build
-
-# CPU seconds of one whole-receiver transient pair (the receive bench) at tt, and at
-# ss_cold with fLO = 1.5 GHz
+# CPU seconds per whole-receiver transient, at tt and at ss_cold with fLO = 1.5 GHz
 cputime:
 	$(PYTHON) -m quosix.cputime
 

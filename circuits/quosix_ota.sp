@@ -2,25 +2,34 @@
 .subckt quosix_ota vdd vss inp inn outp outn vcm ibias
 
 * bias
-xmb ibias ibias vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; 12.5 uA per 5 um finger at 50 uA in
+* Every PMOS mirror uses L = 0.4 um and 5 um fingers, so the currents follow
+* the finger counts at both settings.
+xmb ibias ibias vdd vdd sg13_lv_pmos w=20u l=0.4u ng=4 ; reference, 4 fingers
 
 * input stage
-xmt tail ibias vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 ; 0.96 mA, long L for low gds
-xmip dp inp tail tail sg13_lv_pmos w=320u l=0.2u ng=32 ; 0.48 mA at gm/Id 15.6
-xmin dn inn tail tail sg13_lv_pmos w=320u l=0.2u ng=32
-xmlp dp cmr vss vss sg13_lv_nmos w=30u l=0.5u ng=12 ; 360 uA, tracks the tail
-xmln dn cmr vss vss sg13_lv_nmos w=30u l=0.5u ng=12
-xmcp dp cmc vss vss sg13_lv_nmos w=10u l=0.5u ng=4 ; 120 uA, CMFB controlled
-xmcn dn cmc vss vss sg13_lv_nmos w=10u l=0.5u ng=4
+xmt tail ibias vdd vdd sg13_lv_pmos w=400u l=0.4u ng=80 ; 1.0 mA, 20 x reference
+xmip dp inp tail tail sg13_lv_pmos w=480u l=0.2u ng=48 ; 0.5 mA at gm/Id 17.6
+xmin dn inn tail tail sg13_lv_pmos w=480u l=0.2u ng=48
+
+* The loads are diodes for the common mode and current sources for the
+* difference, so dp and dn sit one Vgs above vss and the second stage
+* mirrors them. This keeps the first stage's CM gain low, which holds the
+* loop through the feedback resistors and the tail below unity with cmc held.
+xmlp dp firstcm vss vss sg13_lv_nmos w=50u l=0.2u ng=10 ; 0.5 mA, gm/Id 12.6
+xmln dn firstcm vss vss sg13_lv_nmos w=50u l=0.2u ng=10
+xrlp dp firstcm vss rppd w=0.5u l=38u ; 20 kohm
+xrln dn firstcm vss rppd w=0.5u l=38u
 
 * output stage
-xm2p outp dp vss vss sg13_lv_nmos w=120u l=0.15u ng=12 ; 0.9 mA, gm/Id 14
-xm2n outn dn vss vss sg13_lv_nmos w=120u l=0.15u ng=12
-xm3p outp ibias vdd vdd sg13_lv_pmos w=315u l=0.2u ng=63 ; 0.9 mA at Vsd 0.95 V
-xm3n outn ibias vdd vdd sg13_lv_pmos w=315u l=0.2u ng=63
+xm2p outp dp vss vss sg13_lv_nmos w=90u l=0.2u ng=18 ; 0.75 mA, mirrors the load
+xm2n outn dn vss vss sg13_lv_nmos w=90u l=0.2u ng=18
+xm3p outp ibias vdd vdd sg13_lv_pmos w=355u l=0.4u ng=71 ; 0.94 mA
+xm3n outn ibias vdd vdd sg13_lv_pmos w=355u l=0.4u ng=71
+xmcp outp cmc vss vss sg13_lv_nmos w=30u l=0.2u ng=6 ; 0.2 mA at balance
+xmcn outn cmc vss vss sg13_lv_nmos w=30u l=0.2u ng=6
 
 * Miller compensation
-xrzp dp zp vss rppd w=2u l=2u ; 300 ohm, zero near 1/gm2
+xrzp dp zp vss rppd w=2u l=2u ; 300 ohm
 xrzn dn zn vss rppd w=2u l=2u
 xccp zp outp cap_cmim w=36.5u l=36.5u ; 2 pF
 xccn zn outn cap_cmim w=36.5u l=36.5u
@@ -31,38 +40,24 @@ xrsn outn ocm vss rppd w=0.5u l=77u
 xcsp outp ocm cap_cmim w=7u l=7u
 xcsn outn ocm cap_cmim w=7u l=7u
 
-* load reference
-* A replica of the input pair on its own tail sees the same Vsd as the main
-* tail, so the cmr loads follow the tail current when the input common mode
-* moves with the outputs. Without it the tail's output conductance closes a
-* positive common-mode loop through the feedback resistors.
-xmrt rtail ibias vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 ; main tail / 8
-xmrp cmr inp rtail rtail sg13_lv_pmos w=40u l=0.2u ng=4 ; input pair / 8
-xmrn cmr inn rtail rtail sg13_lv_pmos w=40u l=0.2u ng=4
-xmrd cmr cmr vss vss sg13_lv_nmos w=10u l=0.5u ng=4 ; 120 uA, loads mirror x3
-
 * CMFB amplifier
-xmct ctail ibias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; main tail / 16
-xmca cmd ocm ctail ctail sg13_lv_pmos w=20u l=0.2u ng=2 ; gm/Id 17
-xmcb cmb vcm ctail ctail sg13_lv_pmos w=20u l=0.2u ng=2
-xmcd cmd cmd vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ; 30 uA, cmc loads mirror x4
-xmcm cmb cmb vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1
-* rc keeps the CMFB diode off cmc, so cmc carries only the controlled gates.
-xrc cmd cmc vss rppd w=1u l=1u ; 330 ohm
+xmct ctail ibias vdd vdd sg13_lv_pmos w=20u l=0.4u ng=4 ; 50 uA
+xmca cmm ocm ctail vdd sg13_lv_pmos w=40u l=0.4u ng=4 ; area for offset
+xmcb cmd vcm ctail vdd sg13_lv_pmos w=40u l=0.4u ng=4
+xmcd cmm cmm vss vss sg13_lv_nmos w=4u l=1.5u ng=1 ; Vgs near cmd, area for offset
+xmcm cmd cmm vss vss sg13_lv_nmos w=4u l=1.5u ng=1
 
-* lock-up recovery
-* If the outputs rise far above vcm the inputs follow and the input pair turns
-* off, so the CMFB alone cannot pull the first stage back up. This comparator
-* trips when the output common mode is about 0.1 V above vcm and pulls dp and
-* dn high until the outputs come back.
-xmkt ktail ibias vdd vdd sg13_lv_pmos w=10u l=0.2u ng=2 ; 25 uA
-xmk1 vss ocm ktail vdd sg13_lv_pmos w=6u l=0.2u ng=1 ; 3:1 sets the trip offset
-xmk2 kn vcm ktail vdd sg13_lv_pmos w=2u l=0.2u ng=1
-xmkd kn kn vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-xmkm kd kn vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-xmks kd ibias vdd vdd sg13_lv_pmos w=5u l=0.2u ng=1 ; 12.5 uA, half the tail
-xmup dp kd vdd vdd sg13_lv_pmos w=8u l=0.15u ng=1 ; beats the 0.5 mA loads
-xmun dn kd vdd vdd sg13_lv_pmos w=8u l=0.15u ng=1
+* rc keeps the amplifier's drains off cmc, so cmc carries only the gates of
+* xmcp and xmcn. The caps from cmd to the outputs set the CM loop's dominant
+* pole and cancel for the differential signal.
+xrc cmd cmc vss rppd w=1u l=1u ; 330 ohm
+xcmp cmd outp cap_cmim w=25.8u l=25.8u ; 1 pF
+xcmn cmd outn cap_cmim w=25.8u l=25.8u
+
+* There is no separate lock-up circuit. With the outputs near vdd the input
+* pair is off, and cmd rises to the top of its range (above 0.7 V). xmcp and
+* xmcn then sink about twice the xm3 current or more and pull the outputs
+* down until the input pair takes over.
 
 * wire loads
 xwdp dp vss cparasitic c=20f

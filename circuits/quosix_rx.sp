@@ -29,11 +29,11 @@ xbb1a vdd vss bap ban vap van ref025 iba trim_ap trim_an quosix_bb1
 xbb1b vdd vss bbp bbn vbp vbn ref025 ibb trim_bp trim_bn quosix_bb1
 xbb1c vdd vss bcp bcn vcp vcn ref025 ibc trim_cp trim_cn quosix_bb1
 
-* second stage: each SUM gives -(a+b)/2, so its outputs are taken crossed
+* second stage, each SUM giving (a+b)/2
 * out1 = (VA-VC)/2, with VC fed crossed
-xsum1 vdd vss vap van vcn vcp out1n out1p ref025 ibs1 quosix_sum
+xsum1 vdd vss vap van vcn vcp out1p out1n ref025 ibs1 quosix_sum
 * out2 = (VA+VB)/2
-xsum2 vdd vss vap van vbp vbn out2n out2p ref025 ibs2 quosix_sum
+xsum2 vdd vss vap van vbp vbn out2p out2n ref025 ibs2 quosix_sum
 * out3 = (VB+VC)/2
-xsum3 vdd vss vbp vbn vcp vcn out3n out3p ref025 ibs3 quosix_sum
+xsum3 vdd vss vbp vbn vcp vcn out3p out3n ref025 ibs3 quosix_sum
 .ends quosix_rx

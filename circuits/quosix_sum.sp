@@ -1,4 +1,4 @@
-* Summing amplifier, out = -(a + b)/2
+* Summing amplifier, out = (a + b)/2
 .subckt quosix_sum vdd vss ap an bp bn outp outn vcm ibias
 
 xota vdd vss inp inn outp outn vcm ibias quosix_ota

@@ -117,9 +117,10 @@ OFFSET = 10e6
 OUTPUTS = ("out1", "out2", "out3")
 STAGE1 = ("xrx.va", "xrx.vb", "xrx.vc")
 
-# Phase of each output relative to out1, for an RF tone above fLO. The ideal switching
-# model gives out2 and out3 behind out1 by 60 and 120 degrees.
-EXPECTED_PHASE = {"out2": -60.0, "out3": -120.0}
+# Phase of each output relative to out1, for an RF tone above fLO. BB1 B's phases come
+# T/6 after BB1 A's, so VB leads VA by 60 degrees, and out2 and out3 lead out1 by 60
+# and 120 degrees.
+EXPECTED_PHASE = {"out2": 60.0, "out3": 120.0}
 
 
 def read_params(path):

@@ -7,7 +7,9 @@ the harmonics 5, 7, 11 and 13 fLO, each offset by 4 MHz. The effective LO of a f
 path is one third on in each half period, with Fourier coefficients
 b_k = (4 / (k pi)) sin(k pi / 3), so noise at k fLO folds in with weight (b_k / b_1)^2 = 1 / k^2
 and the third harmonic has none. The baseband stages add their own output noise at 4 MHz,
-referred to the input through b_1 and the transimpedance from BB1 A's input to out1.
+referred to the input through b_1 and the transimpedance from BB1 A's input to out1. Only
+the baseband stages' and the bias block's parts count there: with the LO static the switches
+would pass the LNAs' own 4 MHz noise straight into BB1, which the running LO moves to fLO.
 
     F = sum_k (b_k / b_1)^2 N(k fLO) / N_source(fLO) + N_bb / (b_1^2 / 2 * 3 |Z|^2 N_source(fLO))
 
@@ -64,8 +66,10 @@ def fixture():
 
 
 def control(flo):
-    lines = [".control", "set num_threads=1", "option numdgt=12",
-             "alter @vlo1p[pulse] = [ $&vddval $&vddval 0 25p 25p 1n 2n ]", "op"]
+    # the noise runs find their own operating point, which needs more iterations than the default
+    lines = [".control", "set num_threads=1", "option numdgt=12", "option itl1=1000",
+             "alter @vlo1p[pulse] = [ $&vddval $&vddval 0 25p 25p 1n 2n ]",
+             "alter @vsp[acmag] = 1", "op"]
     # each noise run makes a spectrum plot and an integrated one: noise1, noise2, noise3, ...
     for run, k in enumerate(HARMONICS):
         freq = k * flo + OFFSET
@@ -82,44 +86,59 @@ def control(flo):
 
 
 def read_print(path):
-    """Read `name = value` lines that ngspice `print all` wrote for a one-point analysis."""
+    """Read the `name = value` lines that ngspice `print` wrote for a one-point analysis.
+
+    Returns (name, value) pairs in file order: PSP names two of its noise parts alike, so a
+    name may repeat. A line that is not of this form fails.
+    """
     if not os.path.isfile(path):
         raise NoiseError(f"{path}: no such file")
-    values = {}
+    pairs = []
     with open(path) as handle:
         for line in handle:
+            if not line.strip():
+                continue
             match = re.match(r"\s*(\S.*?)\s+=\s+(\S+)\s*$", line)
-            if match:
-                try:
-                    values[match[1]] = float(match[2])
-                except ValueError:
-                    raise NoiseError(f"{path}: unparsed value in {line.strip()!r}") from None
-    if not values:
-        raise NoiseError(f"{path}: empty or garbled")
-    return values
+            if not match:
+                raise NoiseError(f"{path}: unparsed line {line.strip()!r}")
+            try:
+                pairs.append((match[1], float(match[2])))
+            except ValueError:
+                raise NoiseError(f"{path}: unparsed value in {line.strip()!r}") from None
+    if not pairs:
+        raise NoiseError(f"{path}: empty")
+    return pairs
 
 
-def components(values):
-    """Noise components (V^2/Hz) by name: every onoise entry that is not a total of others."""
-    names = [name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"]
+def single(pairs, name, path="print"):
+    found = [value for key, value in pairs if key == name]
+    if len(found) != 1:
+        raise NoiseError(f"{path}: {len(found)} values named {name}")
+    return found[0]
+
+
+def components(pairs):
+    """Total output noise and its parts (V^2/Hz): every onoise entry that is not a sum of others."""
+    names = {name for name, _ in pairs if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = {name for name in names if any(other.startswith(name + "_") for other in names)}
     leaves = {}
-    for name in names:
-        if any(other != name and other.startswith(name + "_") for other in names):
-            continue
-        leaves[name] = values[name] ** 2
-    if "onoise_spectrum" not in values:
-        raise NoiseError("no onoise_spectrum in the noise run")
-    return values["onoise_spectrum"] ** 2, leaves
+    for name, value in pairs:
+        if name in names and name not in totals:
+            leaves[name] = leaves.get(name, 0.0) + value ** 2
+    return single(pairs, "onoise_spectrum") ** 2, leaves
 
 
 GROUPS = [
-    ("source", re.compile(r"^onoise_rs[pn]\b")),
+    ("source", re.compile(r"^onoise_rs[pn](_|$)")),
     ("lna_return", re.compile(r"\.xlna\d\.xrdc")),
     ("lna_cg", re.compile(r"\.xlna\d\.xmcg")),
     ("lna_cs", re.compile(r"\.xlna\d\.xmcs")),
     ("lna_other", re.compile(r"\.xlna\d\.")),
     ("switches", re.compile(r"\.xmx_")),
 ]
+
+
+BASEBAND = re.compile(r"\.x(bb1|sum)\w*\.|\.xbias\.")
 
 
 def group(name):
@@ -158,10 +177,16 @@ def estimate(folder, flo):
         for name, value in leaves.items():
             label = group(name)
             shares[label] = shares.get(label, 0.0) + weight * value
-    baseband_total, _ = components(read_print(os.path.join(folder, "nf_bb.txt")))
+    # With the LO static the switches pass the LNAs' own 4 MHz noise straight into BB1, which
+    # the running LO, having no DC term, would move up to fLO. Only the baseband stages'
+    # and the bias block's parts are taken from this run.
+    _, baseband_leaves = components(read_print(os.path.join(folder, "nf_bb.txt")))
+    baseband_total = sum(value for name, value in baseband_leaves.items() if BASEBAND.search(name))
+    if not baseband_total > 0:
+        raise NoiseError("the baseband stages make no noise at 4 MHz")
     z = read_print(os.path.join(folder, "nf_z.txt"))
     # the test current is +1 A into bap and -1 A into ban: 2 A differential
-    impedance = math.hypot(z["zre"], z["zim"]) / 2
+    impedance = math.hypot(single(z, "zre"), single(z, "zim")) / 2
     if not impedance > 0:
         raise NoiseError("no transimpedance from BB1 A to out1")
     signal_out = fourier(1) ** 2 / 2 * 3 * impedance ** 2 * source_fund

@@ -78,8 +78,8 @@ def test_window_outside_data():
 
 def test_phase_error_wraps():
     first = complex(1, 0)
-    second = np.exp(-1j * math.radians(59.0))
-    assert abs(measure.phase_error(first, second, -60.0) - 1.0) < 1e-9
+    second = np.exp(1j * math.radians(59.0))
+    assert abs(measure.phase_error(first, second, 60.0) + 1.0) < 1e-9
     assert abs(measure.phase_error(first, np.exp(1j * math.radians(179.0)), -179.0) + 2.0) < 1e-9
 
 
@@ -156,7 +156,7 @@ def write_run(folder, out_fund, out_third, rf_amplitude, flo=1e9):
 
 
 def test_receive_known_answer(tmp_path):
-    fund = {"out1": (0.2, 0.0), "out2": (0.2, -math.pi / 3), "out3": (0.1, -2 * math.pi / 3 + 0.01),
+    fund = {"out1": (0.2, 0.0), "out2": (0.2, math.pi / 3), "out3": (0.1, 2 * math.pi / 3 + 0.01),
             "xrx.va": (0.3, 0.0), "xrx.vb": (0.3, 1.0), "xrx.vc": (0.3, 2.0)}
     third = {"out1": (0.002, 0.0), "out2": (0.0002, 0.0), "out3": (0.0001, 0.0),
              "xrx.va": (0.003, 0.0), "xrx.vb": (0.03, 0.0), "xrx.vc": (0.0003, 0.0)}

@@ -1,0 +1,74 @@
+import math
+import os
+
+import pytest
+
+from quosix import nf
+
+
+def test_fourier_of_one_third_duty_lo():
+    assert nf.fourier(1) == pytest.approx(4 / math.pi * math.sin(math.pi / 3))
+    # half the fundamental is the first stage's 0.551
+    assert nf.fourier(1) / 2 == pytest.approx(0.5513, abs=1e-4)
+    assert nf.fourier(3) == pytest.approx(0.0, abs=1e-15)
+    assert nf.fourier(2) == 0.0
+    for k in (5, 7, 11, 13):
+        assert abs(nf.fourier(k) / nf.fourier(1)) == pytest.approx(1 / k)
+
+
+def write(path, text):
+    with open(path, "w") as handle:
+        handle.write(text)
+    return str(path)
+
+
+def test_components_sum_parts_and_keep_repeated_names(tmp_path):
+    path = write(tmp_path / "run.txt", "\n".join([
+        "frequency = 1e9",
+        "onoise_rsp = 3e-9",
+        "onoise_rsp_thermal = 3e-9",
+        "onoise_rsp_1overf = 0",
+        "onoise_n.x1.m1.nsg13_lv_nmos_flicker = 0",
+        "onoise_n.x1.m1.nsg13_lv_nmos_flicker = 4e-9",
+        "onoise_spectrum = 5e-9",
+    ]) + "\n")
+    total, leaves = nf.components(nf.read_print(path))
+    assert total == pytest.approx(25e-18)
+    assert leaves["onoise_rsp_thermal"] == pytest.approx(9e-18)
+    assert "onoise_rsp" not in leaves
+    assert leaves["onoise_n.x1.m1.nsg13_lv_nmos_flicker"] == pytest.approx(16e-18)
+    assert nf.group("onoise_rsp_thermal") == "source"
+
+
+def test_groups():
+    assert nf.group("onoise_n.xrx.xcore.xlna1.xrdcp.nr1_body thermal noise") == "lna_return"
+    assert nf.group("onoise_n.xrx.xcore.xlna2.xmcgn.nsg13_lv_nmos_idid") == "lna_cg"
+    assert nf.group("onoise_n.xrx.xcore.xlna1.xmcsp.nsg13_lv_pmos_idid") == "lna_cs"
+    assert nf.group("onoise_n.xrx.xcore.xmx_a1.xp1.nsg13_lv_nmos_idid") == "switches"
+    assert nf.group("onoise_rlo1p_thermal") == "other"
+    assert nf.BASEBAND.search("onoise_n.xrx.xbb1a.xota.xmip.nsg13_lv_pmos_idid")
+    assert not nf.BASEBAND.search("onoise_n.xrx.xcore.xlna1.xrcsp.nr1_body thermal noise")
+
+
+def test_silent_rppd_is_found():
+    leaves = {"onoise_n.xrx.xcore.xlna1.xrdcp.nr1_body thermal noise": 1e-18,
+              "onoise_n.xrx.xcore.xlna1.xrdcn.nr1_body thermal noise": 0.0}
+    assert nf.silent_resistors(leaves) == ["onoise_n.xrx.xcore.xlna1.xrdcn.nr1_body thermal noise"]
+    with pytest.raises(nf.NoiseError):
+        nf.silent_resistors({"onoise_rsp_thermal": 1e-18})
+
+
+@pytest.mark.parametrize("text", ["", "frequency = 1e9\nthis line is garbled\n", "onoise_spectrum = 1e-9x\n"])
+def test_garbled_print_fails(tmp_path, text):
+    with pytest.raises(nf.NoiseError):
+        nf.read_print(write(tmp_path / "bad.txt", text))
+
+
+def test_missing_print_fails(tmp_path):
+    with pytest.raises(nf.NoiseError):
+        nf.read_print(os.path.join(str(tmp_path), "none.txt"))
+
+
+def test_repeated_single_value_fails():
+    with pytest.raises(nf.NoiseError):
+        nf.single([("zre", 1.0), ("zre", 2.0)], "zre")
