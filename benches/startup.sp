@@ -10,9 +10,14 @@ QUOSIX startup: common-mode error of every loop after power-up, with the LO idle
 vdd vdd 0 pwl(0 {v0} 1u {vdd})
 iref vdd iref pwl(0 0 {ti0} 0 {ti1} 50u)
 
-* RF pins on the source resistance, LO inputs low
-rsp rfp 0 1meg
-rsn rfn 0 1meg
+* RF pins on the 2 x 50 ohm source, DC blocked, at zero signal. The LNA pair needs this
+* source impedance: with the pins left open it can swing between two states at ff_cold.
+rsp rfp sp1 50
+rsn rfn sn1 50
+csp sp1 0 1n
+csn sn1 0 1n
+
+* LO inputs low
 vlo lo 0 0
 rlo1p lo lo1p 50
 rlo2p lo lo2p 50

@@ -20,14 +20,12 @@ current through VA alone.
 import math
 import os
 import re
-import subprocess
 import sys
 
-from quosix import netlist
+from quosix import bench, netlist
+from quosix.bench import BenchError
 from quosix.netlist import NetlistError
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PARENTS = ["quosix_core", "quosix_bb1", "quosix_sum", "quosix_rx"]
 HARMONICS = (1, 5, 7, 11, 13)
 OFFSET = 4e6
 
@@ -58,25 +56,18 @@ def sensed_netlist(text):
     return lines, bb1a
 
 
-def fixture():
-    path = os.path.join(ROOT, "benches", "fixture_rx.inc")
-    with open(path) as handle:
-        body = [line for line in handle.read().split("\n") if not line.lower().startswith(".include")]
-    return [".param flo=1e9 frf=1.01e9 vhalf=0 fblk=1e9 vblk=0"] + body
-
-
 def control(flo):
     # the noise runs find their own operating point, which needs more iterations than the default
     lines = [".control", "set num_threads=1", "option numdgt=12", "option itl1=1000",
              "alter @vlo1p[pulse] = [ $&vddval $&vddval 0 25p 25p 1n 2n ]",
              "alter @vsp[acmag] = 1", "op"]
-    # each noise run makes a spectrum plot and an integrated one: noise1, noise2, noise3, ...
-    for run, k in enumerate(HARMONICS):
+    # each noise run leaves its spectrum as the current plot, and estimate() checks its frequency
+    for k in HARMONICS:
         freq = k * flo + OFFSET
         lines += [f"noise v(xrx.noise_p, xrx.noise_n) vsp lin 1 {freq:.6e} {freq:.6e} 1",
-                  f"setplot noise{2 * run + 1}", f"print all > nf_rf_{k}.txt"]
+                  f"print all > nf_rf_{k}.txt"]
     lines += [f"noise v(out1p, out1n) vsp lin 1 {OFFSET:.6e} {OFFSET:.6e} 1",
-              f"setplot noise{2 * len(HARMONICS) + 1}", "print all > nf_bb.txt",
+              "print all > nf_bb.txt",
               "alter @i.xrx.itest[acmag] = 1",
               f"ac lin 1 {OFFSET:.6e} {OFFSET:.6e}",
               "let zre = real(v(out1p) - v(out1n))",
@@ -115,6 +106,13 @@ def single(pairs, name, path="print"):
     if len(found) != 1:
         raise NoiseError(f"{path}: {len(found)} values named {name}")
     return found[0]
+
+
+def at_frequency(pairs, freq, path):
+    found = single(pairs, "frequency", path)
+    if abs(found - freq) > 1e-6 * freq:
+        raise NoiseError(f"{path}: noise at {found:g} Hz, expected {freq:g} Hz")
+    return pairs
 
 
 def components(pairs):
@@ -164,7 +162,8 @@ def estimate(folder, flo):
     shares = {}
     source_fund = None
     for k in HARMONICS:
-        total, leaves = components(read_print(os.path.join(folder, f"nf_rf_{k}.txt")))
+        path = os.path.join(folder, f"nf_rf_{k}.txt")
+        total, leaves = components(at_frequency(read_print(path), k * flo + OFFSET, path))
         if k == 1:
             silent = silent_resistors(leaves)
             if silent:
@@ -180,7 +179,8 @@ def estimate(folder, flo):
     # With the LO static the switches pass the LNAs' own 4 MHz noise straight into BB1, which
     # the running LO, having no DC term, would move up to fLO. Only the baseband stages'
     # and the bias block's parts are taken from this run.
-    _, baseband_leaves = components(read_print(os.path.join(folder, "nf_bb.txt")))
+    path = os.path.join(folder, "nf_bb.txt")
+    _, baseband_leaves = components(at_frequency(read_print(path), OFFSET, path))
     baseband_total = sum(value for name, value in baseband_leaves.items() if BASEBAND.search(name))
     if not baseband_total > 0:
         raise NoiseError("the baseband stages make no noise at 4 MHz")
@@ -201,34 +201,14 @@ def estimate(folder, flo):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"nf: {missing} is not set", file=sys.stderr)
-        return 2
     flo = float(os.environ.get("SIGNOFF_FLO", "1e9"))
     try:
-        with open(cells) as handle:
-            text = handle.read()
-        for name in PARENTS:
-            with open(os.path.join(ROOT, "circuits", f"{name}.sp")) as handle:
-                text += "\n" + handle.read()
-        lines, _ = sensed_netlist(text)
+        folder, header, cells = bench.signoff_paths()
+        lines, _ = sensed_netlist(bench.receiver_text(cells))
         deck = ["QUOSIX noise estimate, static LO", f".include {header}", ".csparam vddval={vdd}"]
-        deck += lines + fixture() + control(flo)
-        path = os.path.join(folder, "nf.sp")
-        with open(path, "w") as handle:
-            handle.write("\n".join(deck) + "\n")
-        with open(os.path.join(folder, "nf.log"), "w") as log:
-            done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        with open(os.path.join(folder, "nf.log")) as log:
-            bad = [line for line in log if re.search(r"^\s*(Error|Fatal)\b|Timestep too small|aborted", line)]
-        if done.returncode != 0 or bad:
-            raise NoiseError(f"ngspice failed: {bad[:3] or done.returncode}")
+        bench.run_ngspice(folder, "nf", deck + lines + bench.static_fixture() + control(flo))
         figures = estimate(folder, flo)
-    except (NoiseError, NetlistError, OSError) as error:
+    except (NoiseError, NetlistError, BenchError, OSError) as error:
         print(f"nf error: {error}", file=sys.stderr)
         return 1
     print("# estimate: .noise with a static LO, folded with the effective LO's Fourier coefficients")

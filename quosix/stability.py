@@ -8,17 +8,14 @@ ngspice session measures every loop in one LO state. The probes live only in the
 
 import math
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
 
-from quosix import netlist
+from quosix import bench, netlist
+from quosix.bench import BenchError
 from quosix.netlist import NetlistError, element_nodes, gates_only, all_but, instances_of, logical_lines, subckt_body
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PARENTS = ["quosix_core", "quosix_bb1", "quosix_sum", "quosix_rx"]
 SWEEP = "ac dec 20 1e3 1e11"
 
 
@@ -84,18 +81,6 @@ def probed_netlist(text):
 
 
 # deck
-
-def fixture(state_high):
-    """The receiver's testbench with the LO held static: all phases low, or lo1p high."""
-    path = os.path.join(ROOT, "benches", "fixture_rx.inc")
-    with open(path) as handle:
-        text = handle.read()
-    body = [line for line in text.split("\n") if not line.lower().startswith(".include")]
-    params = [".param flo=1e9 frf=1.01e9 vhalf=0 fblk=1e9 vblk=0"]
-    if state_high:
-        params.append("* lo1p held high")
-    return params + body
-
 
 def control(entries, state_high):
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
@@ -183,32 +168,14 @@ def run_state(folder, header, netlist, state_high):
             key = f"{'high' if state_high else 'low'}_{figure}_{index}"
             entries.append((key, path, nets, mode))
             keys.append((figure, key))
-    deck = ["QUOSIX stability, loop gains by Tian's method", f".include {header}"]
-    deck += [".csparam vddval={vdd}"]
-    deck += lines + fixture(state_high) + control(entries, state_high)
-    name = f"stability_{'high' if state_high else 'low'}"
-    deck_path = os.path.join(folder, f"{name}.sp")
-    with open(deck_path, "w") as handle:
-        handle.write("\n".join(deck) + "\n")
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, f"{name}.log")) as log:
-        text = log.read()
-    bad = [line for line in text.split("\n")
-           if re.search(r"^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", line, re.I)]
-    if done.returncode != 0 or bad:
-        raise StabilityError(f"ngspice failed in {name}: {bad[:3] or done.returncode}")
+    deck = ["QUOSIX stability, loop gains by Tian's method", f".include {header}", ".csparam vddval={vdd}"]
+    deck += lines + bench.static_fixture() + control(entries, state_high)
+    bench.run_ngspice(folder, f"stability_{'high' if state_high else 'low'}", deck)
     return [(figure, key, loop_gain(folder, key)[1]) for figure, key in keys]
 
 
-def figures(folder, header, netlist_path):
-    with open(netlist_path) as handle:
-        netlist = handle.read()
-    parents = []
-    for name in PARENTS:
-        with open(os.path.join(ROOT, "circuits", f"{name}.sp")) as handle:
-            parents.append(handle.read())
-    text = netlist + "\n" + "\n".join(parents)
+def figures(folder, header, cells):
+    text = bench.receiver_text(cells)
     worst = {}
     details = []
     for state_high in (False, True):
@@ -227,15 +194,8 @@ def figures(folder, header, netlist_path):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"stability: {missing} is not set", file=sys.stderr)
-        return 2
-    try:
-        result, details = figures(folder, header, netlist)
-    except (StabilityError, NetlistError, OSError, ValueError) as error:
+        result, details = figures(*bench.signoff_paths())
+    except (StabilityError, NetlistError, BenchError, OSError, ValueError) as error:
         print(f"stability error: {error}", file=sys.stderr)
         return 1
     for key, value in details:

@@ -72,3 +72,10 @@ def test_missing_print_fails(tmp_path):
 def test_repeated_single_value_fails():
     with pytest.raises(nf.NoiseError):
         nf.single([("zre", 1.0), ("zre", 2.0)], "zre")
+
+
+def test_run_at_wrong_frequency_fails():
+    pairs = [("frequency", 5.004e9), ("onoise_spectrum", 1e-9)]
+    assert nf.at_frequency(pairs, 5.004e9, "run") is pairs
+    with pytest.raises(nf.NoiseError):
+        nf.at_frequency(pairs, 1.004e9, "run")

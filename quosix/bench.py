@@ -1,0 +1,52 @@
+"""Shared parts of the command benches: the receiver's netlist, its static testbench, ngspice."""
+
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PARENTS = ["quosix_core", "quosix_bb1", "quosix_sum", "quosix_rx"]
+FAILED = re.compile(r"^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.I)
+
+
+class BenchError(Exception):
+    pass
+
+
+def signoff_paths():
+    """The run folder, the corner's header and the leaf cells that signoff hands a command."""
+    try:
+        return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run this bench through signoff") from None
+
+
+def receiver_text(cells):
+    """The leaf cells that signoff supplied, followed by the project's parent cells."""
+    with open(cells) as handle:
+        parts = [handle.read()]
+    for name in PARENTS:
+        with open(os.path.join(ROOT, "circuits", f"{name}.sp")) as handle:
+            parts.append(handle.read())
+    return "\n".join(parts)
+
+
+def static_fixture():
+    """The receiver's testbench without its includes, with no tone and the LO pulses idle."""
+    with open(os.path.join(ROOT, "benches", "fixture_rx.inc")) as handle:
+        body = [line for line in handle.read().split("\n") if not line.lower().startswith(".include")]
+    return [".param flo=1e9 frf=1.01e9 vhalf=0 fblk=1e9 vblk=0"] + body
+
+
+def run_ngspice(folder, name, lines):
+    """Write the deck NAME.sp in folder, run it, and fail on any ngspice error in NAME.log."""
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        bad = [line.strip() for line in handle if FAILED.search(line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {name}: {bad[:3] or done.returncode}")
