@@ -33,7 +33,7 @@ def open_loop(lines, subckt, net, moves):
 # loops
 
 def loops(lines):
-    """Each loop: (figure group, label, subckt, nets, mode, instance paths)."""
+    """Each loop: (figure, subcircuit to open, nets, probe mode, instance paths)."""
     core = instances_of(lines, "quosix_rx", "quosix_core")[0]
     lnas = [f"xrx.{core}.{name}" for name in instances_of(lines, "quosix_core", "quosix_lna")]
     bb1s = [f"xrx.{name}" for name in instances_of(lines, "quosix_rx", "quosix_bb1")]

@@ -139,7 +139,20 @@ from .noise and is labelled as one.
 
 ## CPU time
 
-CPU_TIME
+One whole-receiver transient (200 ns: 100 ns of settling and one 10 MHz period) was timed
+by running the receive bench's deck, as `signoff run` wrote it, under `/usr/bin/time`
+(nominal devices, two transients per run, one thread):
+
+| Case | CPU seconds per run | per transient |
+|---|---|---|
+| tt, fLO = 1 GHz | 583 | 291 |
+| ss_cold, fLO = 1.5 GHz | 697 | 349 |
+
+The plan's cap of 4 CPU minutes (240 s) per transient is exceeded by 21% at tt and by 45%
+at ss_cold with fLO = 1.5 GHz. Device evaluation is about 87% of the time. A whole
+`signoff run` took about 47 minutes on 8 cores (37 for the rows, 9.5 for the planted
+fault). `make cputime` repeats the measurement through the sign-off tool. At ss_cold and
+1.5 GHz the same run gave a gain of 28.8 dB and a nominal HR3 of 98 dB.
 
 The transients use trapezoidal integration with reltol of 1e-3. At tt the six gains of
 that run agreed with a gear run at reltol of 1e-4 within 0.001 dB, and the nominal HR3
@@ -147,5 +160,5 @@ reads 77 dB or more, far above what is judged.
 
 ## Packages
 
-Python 3 with numpy and scipy for the benches' scripts and pytest for the tests, from
+Python 3 with numpy for the benches' scripts and pytest for the tests, from
 `requirements.txt`.
