@@ -108,3 +108,13 @@ The first version of the noise bench took the whole output noise of the static-L
 LNAs' own 4 MHz noise (mostly their gate bias resistors) straight into BB1, while the
 running LO, which has no DC term, moves it up to fLO.
 Fix: only the baseband stages' and the bias block's parts are taken from that run.
+
+Start-up with the RF pins open
+------------------------------
+The first start-up bench left the RF pins on 1 Mohm. At ff_cold the LNA pair then swung
+between two states (pins at 0.01 and 0.3 V) for microseconds, and the LNA common-mode error
+read 42 mV 2 us after the start. The cross-driven inverters close a loop between the two
+pins, which the source resistance damps.
+Fix: the bench feeds the pins from the 2 x 50 ohm source, DC blocked, as every bench must,
+and the LNA then settles within 1 us at every corner. The LNA needs a source impedance on
+its pins: an open input is outside its operating conditions.

@@ -22,36 +22,36 @@ gain mismatch leaves of the third harmonic in the first stage. The ADC is off-ch
 
 ## Results
 
-Every figure below comes from `signoff run signoff/quosix.toml` (or, for one bench, from
-`signoff sim signoff/quosix.toml BENCH`, which runs the same deck), simulated on the
-schematic at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V,
+Every figure below comes from `signoff run signoff/quosix.toml`, or from
+`signoff sim signoff/quosix.toml BENCH`, which runs the same deck at the same corners,
+simulated on the schematic at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V,
 -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with wcs or bcs resistors and
 capacitors at the slow and fast corners. No layout is drawn yet, so rows that the
 specification states for the extracted core (gain, s11) are judged on the schematic with
 estimated wire loads. Rows at fLO = 1 GHz unless stated.
 
-| Row | Limit | Worst | Corner | Source |
-|---|---|---|---|---|
-| function_tt: HR3, nominal devices | at least 40 dB | 80.9 dB | tt | schematic |
-| function: HR3, nominal devices | at least 40 dB | 80.3 dB | ss_cold | schematic |
-| hr3: HR3, two fixed-seed mismatch samples | at least 40 dB | 49.9 dB | ss_hot, sample 2 | schematic |
-| hr3_model: HR3 at the 1st percentile, 0.5 to 1.5 GHz | at least 40 dB | not built | | model, pending |
-| gain: conversion gain, RF pins to summing outputs | at least 25 dB | 27.6 dB | ss_hot | schematic (row asks extracted core) |
-| nf: DSB noise figure at 4 MHz | at most 9 dB | 5.67 dB | ss_hot | estimate from .noise, schematic |
-| blocker: desensitisation | at most 1 dB | 0.04 dB | ss_hot | schematic |
-| power, with the LO drivers | at most 44 mW | 34.9 mW | tt | schematic |
-| agreement: model against transistors | at most 1 dB | not built | | model, pending |
-| s11 (stretch), 0.5, 1 and 1.5 GHz | at most -10 dB | -8.5 dB, missed | ss_hot, 1.5 GHz | schematic (row asks extracted core) |
-| nf_typ (stretch) | at most 7 dB | 5.58 dB | tt | estimate from .noise, schematic |
-| pm_bb1_dm | at least 45 deg | 79.8 deg | ff_cold | schematic |
-| pm_bb1_cm | at least 45 deg | 76.4 deg | ff_cold | schematic |
-| pm_sum_dm | at least 45 deg | 59.4 deg | ff_cold | schematic |
-| pm_sum_cm | at least 45 deg | 72.9 deg | ff_cold | schematic |
-| pm_lna_cm | at least 45 deg | 68.9 deg | ff_cold | schematic |
-| gm_lna: Ca/Cb loop gain margin | at least 6 dB | 23.1 dB | ff_cold | schematic |
-| startup: CM error 2 us after a 1 us ramp | at most 20 mV | 6.5 mV | ss_cold | schematic |
-| startup_iref_late (own row) | at most 20 mV | 6.5 mV | ss_cold | schematic |
-| startup_outputs_high (own row) | at most 20 mV | 6.5 mV | ss_cold | schematic |
+| Row | Limit | Worst | Corner | Source | Made by |
+|---|---|---|---|---|---|
+| function_tt: HR3, nominal devices | at least 40 dB | 80.9 dB | tt | schematic | `signoff run signoff/quosix.toml` |
+| function: HR3, nominal devices | at least 40 dB | 80.3 dB | ss_cold | schematic | `signoff run signoff/quosix.toml` |
+| hr3: HR3, two fixed-seed mismatch samples | at least 40 dB | 49.9 dB | ss_hot, sample 2 | schematic | `signoff run signoff/quosix.toml` |
+| hr3_model: HR3 at the 1st percentile, 0.5 to 1.5 GHz | at least 40 dB | not built | | model, pending |  |
+| gain: conversion gain, RF pins to summing outputs | at least 25 dB | 27.6 dB | ss_hot | schematic (row asks extracted core) | `signoff run signoff/quosix.toml` |
+| nf: DSB noise figure at 4 MHz | at most 9 dB | 5.67 dB | ss_hot | estimate from .noise, schematic | `signoff sim signoff/quosix.toml nf` |
+| blocker: desensitisation | at most 1 dB | 0.04 dB | ss_hot | schematic | `signoff run signoff/quosix.toml` |
+| power, with the LO drivers | at most 44 mW | 34.9 mW | tt | schematic | `signoff run signoff/quosix.toml` |
+| agreement: model against transistors | at most 1 dB | not built | | model, pending |  |
+| s11 (stretch), 0.5, 1 and 1.5 GHz | at most -10 dB | -8.5 dB, missed | ss_hot, 1.5 GHz | schematic (row asks extracted core) | `signoff run signoff/quosix.toml` |
+| nf_typ (stretch) | at most 7 dB | 5.58 dB | tt | estimate from .noise, schematic | `signoff sim signoff/quosix.toml nf` |
+| pm_bb1_dm | at least 45 deg | 79.8 deg | ff_cold | schematic | `signoff run signoff/quosix.toml` |
+| pm_bb1_cm | at least 45 deg | 76.4 deg | ff_cold | schematic | `signoff run signoff/quosix.toml` |
+| pm_sum_dm | at least 45 deg | 59.4 deg | ff_cold | schematic | `signoff run signoff/quosix.toml` |
+| pm_sum_cm | at least 45 deg | 72.9 deg | ff_cold | schematic | `signoff run signoff/quosix.toml` |
+| pm_lna_cm | at least 45 deg | 68.9 deg | ff_cold | schematic | `signoff run signoff/quosix.toml` |
+| gm_lna: Ca/Cb loop gain margin | at least 6 dB | 23.1 dB | ff_cold | schematic | `signoff run signoff/quosix.toml` |
+| startup: CM error 2 us after a 1 us ramp | at most 20 mV | 6.5 mV | ss_cold | schematic | `signoff sim signoff/quosix.toml startup` |
+| startup_iref_late (own row) | at most 20 mV | 6.5 mV | ss_cold | schematic | `signoff sim signoff/quosix.toml startup` |
+| startup_outputs_high (own row) | at most 20 mV | 6.5 mV | ss_cold | schematic | `signoff sim signoff/quosix.toml startup` |
 
 Other figures of the same runs: gain 29.8 dB at tt (27.6 to 31.7 dB over the corners),
 first-stage HR3 (at the BB1 outputs) 41 to 49 dB, output phase error at most 0.73 degrees,
@@ -89,7 +89,7 @@ prints that list. SIGNOFF FAIL or ERROR fails `make test`.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) |
-| rfp, rfn | input | differential RF, 100 ohm differential source, pins at about 0.25 V |
+| rfp, rfn | input | differential RF, 100 ohm differential source, pins at about 0.25 V; the pins must see the source impedance (the LNA pair is not designed for an open input) |
 | lo1p lo2p lo3p lo1n lo2n lo3n | input | six-phase clock at fLO, one-sixth duty, in this time order, rail to rail |
 | iref | input | 50 uA reference current sunk from vdd into the IP |
 | trim_ap trim_an trim_bp trim_bn trim_cp trim_cn | input | offset-trim currents into the first baseband virtual grounds, static, zero for every figure |
