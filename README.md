@@ -149,14 +149,16 @@ by running the receive bench's deck, as `signoff run` wrote it, under `/usr/bin/
 | ss_cold, fLO = 1.5 GHz | 697 | 349 |
 
 The plan's cap of 4 CPU minutes (240 s) per transient is exceeded by 21% at tt and by 45%
-at ss_cold with fLO = 1.5 GHz. Device evaluation is about 87% of the time. A whole
-`signoff run` took about 47 minutes on 8 cores (37 for the rows, 9.5 for the planted
+at ss_cold with fLO = 1.5 GHz. In a profile of an earlier cut of the receiver (gear
+integration, reltol of 1e-4), device evaluation was 87% of the time. A whole
+`signoff run` took 43 to 47 minutes on 8 cores (34 to 37 for the rows, 9 for the planted
 fault). `make cputime` repeats the measurement through the sign-off tool. At ss_cold and
 1.5 GHz the same run gave a gain of 28.8 dB and a nominal HR3 of 98 dB.
 
-The transients use trapezoidal integration with reltol of 1e-3. At tt the six gains of
-that run agreed with a gear run at reltol of 1e-4 within 0.001 dB, and the nominal HR3
-reads 77 dB or more, far above what is judged.
+The transients use trapezoidal integration with reltol of 1e-3. On an earlier cut of the
+receiver at tt, the six gains of such a run agreed with a gear run at reltol of 1e-4
+within 0.001 dB. The nominal HR3 reads 80 dB or more at every corner, far above what is
+judged.
 
 ## Packages
 
