@@ -64,8 +64,22 @@ With every first-stage load on the CMFB net, the loop gain broken at `cmc` start
 output common mode reaches the inputs through the feedback resistors, the PMOS tail's
 output conductance turns it into a tail current change, and the first stage carries it back
 to the output, with a gain of about 5 at tt.
-Fix in the first OTA: 75% of the first-stage load tracks the tail through a replica input
-pair. A residual gain of about 3 remains at ss_cold and ss_hot (see the open items).
+A first fix let 75% of the first-stage load track the tail through a replica input pair,
+but a residual gain of about 3 remained at ss_cold and ss_hot, so the margin read at `cmc`
+was not a valid phase margin there.
+Fix: the second OTA self-biases its first-stage loads from the first-stage outputs through
+two 20 kohm resistors, and the second-stage NMOS mirror them, so the first stage has little
+common-mode gain. With `cmc` held the inner loop is at most 0.21 (BB1, ss_cold), and the OTA
+has 17 MOS devices instead of 29.
+
+OTA second cut, CMFB and compensation
+-------------------------------------
+A diode-loaded CMFB driving the output pull-downs had a gain of about 1 and left the output
+common mode at 0.352 V. A five-transistor CMFB with 1 pF from its output to each OTA output
+replaced it. With 80 kohm first-stage sense resistors the BB1 common-mode margin fell to
+50 degrees at ff_cold, because the pole at their midpoint moved into the loop's band, so
+they are 20 kohm. A 2.5/0.3 um CMFB mirror gave 6.3 mV of common-mode error sigma, so the
+mirror is 4/1.5 um, where its Vgs also matches the CMFB output level.
 
 OTA common-mode error of 30 mV
 ------------------------------
@@ -99,7 +113,9 @@ nanosecond with gear integration and reltol of 1e-4, so a 200 ns transient took 
 20 CPU minutes against the plan's cap of 4. Device evaluation was 87% of the time, and the
 six OTAs held 174 of the 273 MOS devices.
 Fix so far: trapezoidal integration with reltol of 1e-3 (about 2.4 times fewer time steps
-and iterations).
+and iterations), and the 17-device OTA (201 MOS devices in the receiver instead of 273).
+A transient still takes 291 CPU seconds at tt and 349 at ss_cold with fLO = 1.5 GHz, over
+the cap.
 
 Noise estimate counting the LNA's baseband noise
 ------------------------------------------------
