@@ -9,6 +9,10 @@ PARENTS = ["quosix_core", "quosix_bb1", "quosix_sum", "quosix_rx"]
 FAILED = re.compile(r"^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.I)
 
 
+# the second static LO state of the command benches: lo1p held high, the other phases low
+LO1P_HIGH = "alter @vlo1p[pulse] = [ $&vddval $&vddval 0 25p 25p 1n 2n ]"
+
+
 class BenchError(Exception):
     pass
 
@@ -29,6 +33,11 @@ def receiver_text(cells):
         with open(os.path.join(ROOT, "circuits", f"{name}.sp")) as handle:
             parts.append(handle.read())
     return "\n".join(parts)
+
+
+def deck_head(title, header):
+    """Title, the corner's header, and vdd as the control vector vddval for LO1P_HIGH."""
+    return [title, f".include {header}", ".csparam vddval={vdd}"]
 
 
 def static_fixture():

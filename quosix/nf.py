@@ -59,8 +59,7 @@ def sensed_netlist(text):
 def control(flo):
     # the noise runs find their own operating point, which needs more iterations than the default
     lines = [".control", "set num_threads=1", "option numdgt=12", "option itl1=1000",
-             "alter @vlo1p[pulse] = [ $&vddval $&vddval 0 25p 25p 1n 2n ]",
-             "alter @vsp[acmag] = 1", "op"]
+             bench.LO1P_HIGH, "alter @vsp[acmag] = 1", "op"]
     # each noise run leaves its spectrum as the current plot, and estimate() checks its frequency
     for k in HARMONICS:
         freq = k * flo + OFFSET
@@ -205,7 +204,7 @@ def main():
     try:
         folder, header, cells = bench.signoff_paths()
         lines, _ = sensed_netlist(bench.receiver_text(cells))
-        deck = ["QUOSIX noise estimate, static LO", f".include {header}", ".csparam vddval={vdd}"]
+        deck = bench.deck_head("QUOSIX noise estimate, static LO", header)
         bench.run_ngspice(folder, "nf", deck + lines + bench.static_fixture() + control(flo))
         figures = estimate(folder, flo)
     except (NoiseError, NetlistError, BenchError, OSError) as error:

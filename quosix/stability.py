@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from quosix import bench, netlist
+from quosix import bench, measure, netlist
 from quosix.bench import BenchError
 from quosix.netlist import NetlistError, element_nodes, gates_only, all_but, instances_of, logical_lines, subckt_body
 
@@ -85,7 +85,7 @@ def probed_netlist(text):
 def control(entries, state_high):
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     if state_high:
-        lines.append("alter @vlo1p[pulse] = [ $&vddval $&vddval 0 25p 25p 1n 2n ]")
+        lines.append(bench.LO1P_HIGH)
     lines.append("op")
     run = 1
     for key, instance_path, nets, mode in entries:
@@ -109,12 +109,13 @@ def control(entries, state_high):
 
 
 def read_run(path):
-    with open(path) as handle:
-        rows = [line.split() for line in handle if line.strip()]
-    if len(rows) < 10 or rows[0] != ["frequency", "yre", "yim", "ire", "iim"]:
+    try:
+        data = measure.read_wrdata(path)
+    except measure.MeasureError as error:
+        raise StabilityError(str(error)) from None
+    if list(data) != ["frequency", "yre", "yim", "ire", "iim"] or len(data["frequency"]) < 9:
         raise StabilityError(f"{path}: missing or garbled")
-    data = np.array([[float(value) for value in row] for row in rows[1:]])
-    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
+    return data["frequency"], data["yre"] + 1j * data["yim"], data["ire"] + 1j * data["iim"]
 
 
 def loop_gain(folder, key):
@@ -168,7 +169,7 @@ def run_state(folder, header, netlist, state_high):
             key = f"{'high' if state_high else 'low'}_{figure}_{index}"
             entries.append((key, path, nets, mode))
             keys.append((figure, key))
-    deck = ["QUOSIX stability, loop gains by Tian's method", f".include {header}", ".csparam vddval={vdd}"]
+    deck = bench.deck_head("QUOSIX stability, loop gains by Tian's method", header)
     deck += lines + bench.static_fixture() + control(entries, state_high)
     bench.run_ngspice(folder, f"stability_{'high' if state_high else 'low'}", deck)
     return [(figure, key, loop_gain(folder, key)[1]) for figure, key in keys]
