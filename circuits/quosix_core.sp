@@ -14,12 +14,4 @@ xmx_b2 l2p l2n bbp bbn g3p g3n vss quosix_mixer
 xmx_c1 l1p l1n bcp bcn g3p g3n vss quosix_mixer
 * lo1n leads here, so mx_c2 runs on the reversed first pair
 xmx_c2 l2p l2n bcp bcn g1n g1p vss quosix_mixer
-
-* mixer-to-BB1 routing, estimated
-xwbap bap vss cparasitic c=40f
-xwban ban vss cparasitic c=40f
-xwbbp bbp vss cparasitic c=40f
-xwbbn bbn vss cparasitic c=40f
-xwbcp bcp vss cparasitic c=40f
-xwbcn bcn vss cparasitic c=40f
 .ends quosix_core

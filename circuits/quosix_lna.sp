@@ -24,7 +24,7 @@ xrsinkn sinkbias sinkgn vss rppd w=0.5u l=38u
 * Ca/Cb divider
 xcap drainp cgp cap_cmim w=7u l=7u ; Ca 73 fF
 xcan drainn cgn cap_cmim w=7u l=7u
-xcbp cgp vss cap_cmim w=36u l=36u ; Cb 1.9 pF, a small beta keeps Zin near 50 ohm per pin
+xcbp cgp vss cap_cmim w=36u l=36u ; Cb 1.9 pF, a small beta keeps Zin near 50 ohm per pin on a 25 ohm load (the mixers load it more, see s11)
 xcbn cgn vss cap_cmim w=36u l=36u
 xrcgp vcg cgp vss rppd w=0.5u l=38u ; 20 kohm
 xrcgn vcg cgn vss rppd w=0.5u l=38u
@@ -64,10 +64,4 @@ xccp drainp outp cap_cmim w=58u l=58u m=2 ; Cc 10 pF
 xccn drainn outn cap_cmim w=58u l=58u m=2
 xrop outp ref025 vss rppd w=0.5u l=38u ; 20 kohm
 xron outn ref025 vss rppd w=0.5u l=38u
-
-* wire loads
-xwdp drainp vss cparasitic c=30f
-xwdn drainn vss cparasitic c=30f
-xwop outp vss cparasitic c=50f
-xwon outn vss cparasitic c=50f
 .ends quosix_lna
