@@ -48,7 +48,8 @@ cl3n out3n 0 2p
 
 .control
 set num_threads=1
-save v(xrx.ref025) v(xrx.ref06) v(xrx.xcore.xlna1.drainp) v(xrx.xcore.xlna1.drainn) v(xrx.xcore.xlna2.drainp) v(xrx.xcore.xlna2.drainn) v(xrx.vap) v(xrx.van) v(xrx.vbp) v(xrx.vbn) v(xrx.vcp) v(xrx.vcn) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n)
+* the core is extracted and flat: net drainp of LNA xlna1 is xlna1_drainp
+save v(xrx.ref025) v(xrx.ref06) v(xrx.xcore.xlna1_drainp) v(xrx.xcore.xlna1_drainn) v(xrx.xcore.xlna2_drainp) v(xrx.xcore.xlna2_drainn) v(xrx.vap) v(xrx.van) v(xrx.vbp) v(xrx.vbn) v(xrx.vcp) v(xrx.vcn) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n)
 
 * loop error at the last time point: LNA output CM against ref06, BB1 and SUM against ref025
 define cmerr(p, n, r) abs((p[length(p)-1] + n[length(n)-1]) / 2 - r[length(r)-1])
@@ -76,8 +77,8 @@ foreach run 1 2 3
     let tstop = 2u
   end
   tran 2n $&tstop
-  let errs[0] = cmerr(v(xrx.xcore.xlna1.drainp), v(xrx.xcore.xlna1.drainn), v(xrx.ref06))
-  let errs[1] = cmerr(v(xrx.xcore.xlna2.drainp), v(xrx.xcore.xlna2.drainn), v(xrx.ref06))
+  let errs[0] = cmerr(v(xrx.xcore.xlna1_drainp), v(xrx.xcore.xlna1_drainn), v(xrx.ref06))
+  let errs[1] = cmerr(v(xrx.xcore.xlna2_drainp), v(xrx.xcore.xlna2_drainn), v(xrx.ref06))
   let errs[2] = cmerr(v(xrx.vap), v(xrx.van), v(xrx.ref025))
   let errs[3] = cmerr(v(xrx.vbp), v(xrx.vbn), v(xrx.ref025))
   let errs[4] = cmerr(v(xrx.vcp), v(xrx.vcn), v(xrx.ref025))

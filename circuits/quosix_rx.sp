@@ -13,13 +13,14 @@ xdrv1n vdd vss lo1n g1n quosix_lodrv
 xdrv2n vdd vss lo2n g2n quosix_lodrv
 xdrv3n vdd vss lo3n g3n quosix_lodrv
 
-* LO gate routing to two mixers, estimated
-xwg1p g1p vss cparasitic c=100f
-xwg2p g2p vss cparasitic c=100f
-xwg3p g3p vss cparasitic c=100f
-xwg1n g1n vss cparasitic c=100f
-xwg2n g2n vss cparasitic c=100f
-xwg3n g3n vss cparasitic c=100f
+* LO gate routing from each driver to the core's edge, estimated. The lines inside the
+* drawn core (111 fF each) come with its extraction.
+xwg1p g1p vss cparasitic c=30f
+xwg2p g2p vss cparasitic c=30f
+xwg3p g3p vss cparasitic c=30f
+xwg1n g1n vss cparasitic c=30f
+xwg2n g2n vss cparasitic c=30f
+xwg3n g3n vss cparasitic c=30f
 
 xcore vdd vss rfp rfn g1p g2p g3p g1n g2n g3n bap ban bbp bbn bcp bcn
 + ref025 ref06 ibl1 ibl2 quosix_core

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by working concrete failing cases through
-it, and again later on a second reading of the plan and the specification. This table keeps
-each case that held, what was changed, and the run that now covers it. Commands are run from
-the project root.
+it, and again later on a second reading of the plan and the specification. The first whole
+receiver was then reviewed as netlists, with its LO driver bench rerun at ss_cold (cases 11
+to 16). This table keeps each case that held, what was changed, and the run that now covers
+it. Commands are run from the project root.
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +100,75 @@ the project root.
        runs three cases: supply and iref ramped together, iref 1 us after the supply, and
        every OTA output starting at vdd.
      - ``startup`` bench, rows startup, startup_iref_late and startup_outputs_high
+   * - 11
+     - The LO driver bench read a turn-off sigma of 0.83 ps at ss_cold and 1.5 GHz, which
+       gives about 37.6 dB of HR3 at the 1st percentile at 1.5 GHz. The documents quoted
+       0.55 to 0.59 ps, the sigma of the mean of the rise and fall delays, which hides the
+       edge that counts.
+     - hr3_model fails by about 2.3 dB
+     - The bench times each switch by its own drain current at the corner's threshold and
+       prints turn-off and turn-on sigma per mixer path. The first-stage PMOS is drawn at
+       L = 0.2 um as eight stripe groups and the second stage in stripe groups too: 0.24 to
+       0.26 ps at ss_cold (schematic driver, the core's extracted LO line as its load). The
+       first-cut driver reads 0.78 ps in the same bench.
+     - Row lodrv_turnoff, ``signoff sim signoff/quosix.toml lodrv --corner ss_cold --samples 2``
+   * - 12
+     - The two fixed-seed samples of row hr3 land near the population median (about 49 dB
+       at 1 GHz), so a design whose 1st percentile at 1.5 GHz is 37.7 dB passes them most
+       of the time.
+     - 49.9 dB read as margin
+     - The README quotes the figures of row hr3 as samples. The population is judged by row
+       hr3_model, which waits for the model.
+     - Pending: hr3_model
+   * - 13
+     - At 3fLO the LNA output node splits the current against each switch path, so a route
+       3 ohm longer to one mixer is a 3 to 4% error of that path's third harmonic, which no
+       stage cancels (about 41 dB at 1.5 GHz with no mismatch).
+     - can use the whole hr3_model margin after layout
+     - Wide TopMetal routes. The three paths from each LNA output to its mixers differ by
+       0.38 ohm at most, and every mixer sees the same resistance to its BB1 port (0.53 ohm
+       on p, 0.33 ohm on n), from the drawn geometry and the kit's sheet resistances
+       (``make routes``).
+     - Nominal HR3 of the receiver with the extracted core at tt and 1.5 GHz,
+       ``signoff sim signoff/quosix.toml receive --corner tt --samples 0 --at flo=1.5e9``
+   * - 14
+     - The gap between phases was measured at a fixed 0.75 V gate crossing, but at fast or
+       hot corners the switches conduct from a lower gate voltage, so the real gap at
+       ff_cold was smaller than the 3.2 ps reported.
+     - the window rule may be the wrong one at ff_cold
+     - The bench uses each corner's own switch threshold with the channel at 0.25 V. The
+       first-cut driver did overlap at four sigma (-0.5 to -0.6 ps). The present driver
+       leaves 2.3 to 2.5 ps.
+     - Row lodrv_gap, ``signoff sim signoff/quosix.toml lodrv --corner ff_cold --samples 2``
+   * - 15
+     - The plan's model rule ran each window from its own turn-on to the next path's
+       turn-on, and a check with a whole phase delayed cannot tell the two rules apart.
+     - hr3_model could pass a failing design
+     - Same as case 9: windows end at the path's own turn-off, and the model is checked with
+       one turn-off and one turn-on moved alone. Not built yet.
+     - Pending: model
+   * - 16
+     - Adjacent LO lines switch in opposite directions a few ps apart, so unshielded
+       neighbours couple into each other's edges.
+     - systematic skew after layout
+     - Every LO line in the core runs between two vss lines, and lop and lon run between vss
+       tracks inside each quad.
+     - Nominal HR3 with the extracted core at 1.5 GHz, as case 13
+   * - 17
+     - A driver's turn-off moves by about 0.01 ps and its turn-on by about 0.05 ps per fF of
+       gate load at ss_cold, so unequal LO gate wiring is a systematic skew that no stage
+       cancels.
+     - systematic skew after layout
+     - The six LO lines have the same length, layer, stubs and neighbours. Their extracted
+       wiring capacitances lie from 110.97 to 111.70 fF, within 0.73 fF (limit 3 fF).
+     - ``make extract``, then the C lines of each LO net in
+       ``build/extracted/quosix_core.spice``
+   * - 18
+     - The locked corners move every block the same way. A crossing (fast NMOS against slow
+       PMOS, fast devices hot at low supply, slow devices with fast passives) can break a
+       block that every locked corner passes.
+     - unknown until run
+     - Each block's shortest bench was run at five crossings (``doc/corners.rst``). The misses
+       are listed in ``signoff/pending`` with their figures.
+     - ``make corners``
+

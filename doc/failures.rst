@@ -48,14 +48,50 @@ The first LO driver (12/24 then 48/96 um) had 47 and 40 ps edges at tt and a fal
 Fix: a stronger first-stage PMOS and second-stage NMOS (36/96 then 80/144 um) end the pulse
 early. The gap at 0.75 V is now 6.8 ps at tt and 3.2 ps at ff_cold.
 
-LO driver delay skew above budget
----------------------------------
-The driver's phase skew sigma is 0.55 ps at ss_cold and 1.5 GHz against the 0.25 ps
-budget. The kit's mismatch sections draw one gate-length offset (2 nm sigma) for each
-instance, whatever its width or finger count. At L = 0.13 um that moves a PMOS current by
-2.5% per sigma, and the stage-one and stage-two PMOS devices carry most of the skew. With
-the threshold term alone the chain gives 0.13 ps. Longer PMOS devices (0.15 to 0.25 um) and
-six resizings within the power budget stayed between 0.55 and 0.69 ps. Not fixed yet.
+LO driver turn-off skew above budget
+------------------------------------
+The first bench quoted a phase skew sigma of 0.55 to 0.59 ps at ss_cold and 1.5 GHz, the
+sigma of the mean of the rise and fall delays. That figure hid the edge that counts: each
+mixer path collects the LNA current up to its own turn-off, and the turn-off sigma of the
+same driver was 0.83 ps. The kit's mismatch sections draw one gate-length offset (2 nm
+sigma) for each instance, whatever its width or finger count, and a 2 nm shift of the
+first-stage PMOS alone moved the turn-off by 0.75 ps at ss_cold, against 0.14 ps for the
+second-stage PMOS and 0.05 ps or less for the NMOS devices. Longer PMOS devices alone (0.15
+to 0.26 um) slowed stage one, passed the sensitivity on to the other devices and cut the
+time above 0.9 V to 46 ps at L = 0.26 um.
+Fix: the bench now times every switch by its own drain current at the corner's threshold
+and prints the turn-off and turn-on sigma per mixer path. The first-stage PMOS is drawn at
+L = 0.2 um as eight separate stripe groups (208 um in all), whose draws average, with the
+first-stage NMOS at 68 um and the second-stage PMOS at 130 um to win back the speed. The
+turn-off sigma is 0.25 ps at ss_cold (two seeds of 50 copies, row lodrv_turnoff), for 7 more
+MOS instances per driver and 9% more driver current. Sensitivity kept for the record: with
+every device as one instance (the first cut) the same bench reads 0.78 ps at ss_cold and
+0.65 ps at ff_cold, and 0.12 ps at ss_cold with the length offsets switched off.
+
+LO phases overlapping at ff_cold under mismatch
+-----------------------------------------------
+Timed at each switch's own threshold, the first-cut driver left a mean gap of 2.5 ps
+between adjacent phases at ff_cold but an overlap of 0.5 to 0.6 ps at four sigma, because
+its turn-off sigma there was 0.65 ps. The fixed 0.75 V crossing of the first bench had
+reported a gap of 3.2 ps and hid this.
+Fix: the split first-stage PMOS above. The four-sigma gap at ff_cold is then 1.6 to 1.9 ps
+(row lodrv_gap).
+
+LO driver at the crossed corners
+--------------------------------
+With only its first stage split, the driver missed two rows at the crossed corners:
+a turn-off sigma of 0.32 ps at ff_hot_low (ff, 1.08 V, 85 C) and a four-sigma gap of
+-0.05 to +0.2 ps at fs_cold (fs, 1.32 V, -40 C). Runs with mismatch on one group of devices
+at a time showed the second-stage PMOS, drawn as one instance, as the cause of both. At
+ff_hot_low it still conducts while the NMOS pulls the gate down and gave 0.20 ps of the
+turn-off sigma (0.05 ps at ss_cold), and at fs_cold it alone set the turn-on sigma that
+took most of the gap.
+Fix: the second-stage NMOS is drawn as two stripe groups and the PMOS as four, 4 more
+instances per driver and 1.5% more current. The turn-off sigma is 0.28 to 0.29 ps at
+ff_hot_low and 0.24 to 0.26 ps at ss_cold, and the four-sigma gap 0.9 to 1.2 ps at fs_cold and
+2.3 to 2.5 ps at ff_cold (schematic driver, two seeds of 50 copies each). A second
+attempt, with the first-stage NMOS split too and the PMOS in three groups, read 0.30 ps at
+ff_hot_low and was not taken.
 
 OTA common-mode loop with a positive inner loop
 -----------------------------------------------
@@ -134,3 +170,38 @@ pins, which the source resistance damps.
 Fix: the bench feeds the pins from the 2 x 50 ohm source, DC blocked, as every bench must,
 and the LNA then settles within 1 us at every corner. The LNA needs a source impedance on
 its pins: an open input is outside its operating conditions.
+
+Extracted core ten times the schematic's devices
+------------------------------------------------
+Magic writes every gate stripe of a multi-finger device as a transistor of its own. The
+drawn core came out with 644 MOS devices (24 of them shorted dummies) where the schematic
+has 62, which would make every whole-receiver transient several times slower.
+Fix: ``make extract`` merges the stripes of each transistor again (same model, length,
+gate, bulk and channel nets), summing widths, finger counts and junction areas, and drops
+the shorted dummies (``quosix/extracted.py``). The wiring capacitance is kept as Magic
+gives it, and signoff holds the merged netlist to the schematic and to Magic's capacitance.
+Merged stripes share one mismatch draw, which is the pessimistic side.
+
+Magic stalled on a tall tap strip
+---------------------------------
+With 2 um tall substrate and n-well tap strips along the device rows, Magic's extraction of
+the core ran for over 12 minutes without finishing. The strips are 1 um tall.
+
+Input match missed at low supply
+--------------------------------
+Stretch row s11 reads -8.5 dB at ss_hot and fLO = 1.5 GHz in the receiver, and -8.9 to
+-9.3 dB at the three crossed corners at 1.08 V, against -10.8 dB for the LNA pair alone on
+a 25 ohm test load. The cause is the load on the LNA outputs. Through Cc and the switches
+each drain sees 64 to 87 ohm with 20 to 47 ohm of capacitive reactance at ss_hot (about three
+times the test load, a third of it from the BB1 inputs at the 20 MHz offset, the rest from
+the switch on-resistance and the gaps between phases). The larger drain swing raises the
+Miller capacitance of the cross-driven common-source gates from 0.79 to 1.03 pF per pin,
+and through Ca/Cb lowers the common-gate conductance from 14.2 to 12.4 mS. The same LNA
+with the receiver's measured drain loads reads -8.6 dB. Cc (5 to 20 pF) moves it by less
+than 0.1 dB. An extra DC return of 300 to 500 ohm per pin reaches -10 dB but costs 1 to
+1.6 dB of gain and adds noise.
+Attempt: Ca cross-coupled to the opposite drain and raised to 122 fF reads -10.2 dB at
+ss_hot and 1.5 GHz, with 0.2 dB more gain, but the noise figure estimate rises from 5.67 to
+5.76 dB at ss_hot, so it was not taken and the row stays missed. All figures are from the
+schematic before the core was drawn.
+

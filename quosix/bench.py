@@ -4,6 +4,8 @@ import os
 import re
 import subprocess
 
+from quosix import netlist
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARENTS = ["quosix_core", "quosix_bb1", "quosix_sum", "quosix_rx"]
 FAILED = re.compile(r"^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.I)
@@ -25,14 +27,30 @@ def signoff_paths():
         raise BenchError(f"{missing} is not set; run this bench through signoff") from None
 
 
+def defined_subckts(text):
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M))
+
+
 def receiver_text(cells):
-    """The leaf cells that signoff supplied, followed by the project's parent cells."""
+    """The leaf cells that signoff supplied, followed by the project's parent cells.
+
+    A parent that signoff supplied itself (the drawn core, as extracted) is not added again.
+    """
     with open(cells) as handle:
         parts = [handle.read()]
+    supplied = defined_subckts(parts[0])
     for name in PARENTS:
+        if name in supplied:
+            continue
         with open(os.path.join(ROOT, "circuits", f"{name}.sp")) as handle:
             parts.append(handle.read())
     return "\n".join(parts)
+
+
+def schematic_lines(name):
+    """Logical lines of a parent's schematic in circuits/, for names that extraction flattens."""
+    with open(os.path.join(ROOT, "circuits", f"{name}.sp")) as handle:
+        return netlist.logical_lines(handle.read())
 
 
 def deck_head(title, header):

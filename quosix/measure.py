@@ -211,7 +211,50 @@ def s11_figures(folder):
     return {"s11_db": db(abs(reflection)), "zin_real_ohm": impedance.real, "zin_imag_ohm": impedance.imag}
 
 
-FIGURES = {"receive": receive_figures, "blocker": blocker_figures, "s11": s11_figures}
+# The plan's phase map: with each LO phase held high in turn, the sign of the current that
+# reaches each first stage, relative to BB1 A with lo1p high.
+PHASE_MAP = {
+    "vlo1p": (1, 0, -1), "vlo2p": (1, 1, 0), "vlo3p": (0, 1, 1),
+    "vlo1n": (-1, 0, 1), "vlo2n": (-1, -1, 0), "vlo3n": (0, -1, -1),
+}
+
+
+def read_phases(path):
+    """{phase: (A, B, C)} of complex BB1 input voltages from the phases bench."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields or fields[0] == "high":
+                continue
+            if len(fields) != 7 or fields[0] not in PHASE_MAP:
+                raise MeasureError(f"{path}:{number}: unparsed line {line.strip()!r}")
+            try:
+                parts = [float(field) for field in fields[1:]]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            if fields[0] in found:
+                raise MeasureError(f"{path}:{number}: {fields[0]} twice")
+            found[fields[0]] = tuple(complex(parts[index], parts[index + 1]) for index in (0, 2, 4))
+    missing = sorted(set(PHASE_MAP) - set(found))
+    if missing:
+        raise MeasureError(f"{path}: no run for {', '.join(missing)}")
+    return found
+
+
+def phase_map_figures(folder):
+    found = read_phases(os.path.join(folder, "phases.txt"))
+    unit = found["vlo1p"][0]
+    if not abs(unit) > 0:
+        raise MeasureError("phases: no signal reaches BB1 A with lo1p high")
+    error = max(abs(value / unit - expected) for phase, expected_row in PHASE_MAP.items()
+                for value, expected in zip(found[phase], expected_row))
+    return {"phase_map_error": error, "path_mv": abs(unit) * 1e3}
+
+
+FIGURES = {"receive": receive_figures, "blocker": blocker_figures, "s11": s11_figures, "phases": phase_map_figures}
 
 
 def main(argv):

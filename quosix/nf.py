@@ -136,27 +136,72 @@ GROUPS = [
 
 
 BASEBAND = re.compile(r"\.x(bb1|sum)\w*\.|\.xbias\.")
+LO_GATES = {"g1p", "g2p", "g3p", "g1n", "g2n", "g3n"}
+RF_PINS = {"rfp", "rfn"}
+FLAT_DEVICE = re.compile(r"\.xcore\.([^.]+)\.")
 
 
-def group(name):
+def flat_core(lines):
+    """Each device of an extracted (flat) core by its instance name: (group, model).
+
+    Extraction renumbers the devices, so they are told apart by their nets: the DC return
+    is an rppd from an RF pin to vss, a common-gate device has a channel end on an RF pin,
+    a common-source device has its gate on the LNA's csg or sinkg nets, a switch has its
+    gate on an LO net. Returns None for a core drawn as schematic, whose names tell.
+    """
+    start, end = netlist.subckt_body(lines, "quosix_core")
+    devices = {}
+    for line in lines[start + 1:end]:
+        tokens = line.split()
+        if not tokens or tokens[0].startswith(("*", ".")):
+            continue
+        nodes, model = netlist.element_nodes(tokens)
+        if model == "quosix_lna":
+            return None
+        nets = [tokens[index] for index in nodes]
+        if model == "rppd":
+            label = "lna_return" if RF_PINS & set(nets[:2]) and "vss" in nets[:2] else "lna_other"
+        elif model in netlist.MOS:
+            drain, gate, source = nets[:3]
+            if gate in LO_GATES:
+                label = "switches"
+            elif model == "sg13_lv_nmos" and RF_PINS & {drain, source}:
+                label = "lna_cg"
+            elif re.search(r"_(csg|sinkg)[pn]$", gate):
+                label = "lna_cs"
+            else:
+                label = "lna_other"
+        else:
+            label = "lna_other"
+        devices[tokens[0].lower()] = (label, model)
+    return devices
+
+
+def group(name, flat=None):
+    found = FLAT_DEVICE.search(name) if flat else None
+    if found and found[1] in flat:
+        return flat[found[1]][0]
     for label, pattern in GROUPS:
         if pattern.search(name):
             return label
     return "other"
 
 
-def silent_resistors(leaves):
+def silent_resistors(leaves, flat=None):
     """rppd instances in the LNAs whose body makes no thermal noise at all."""
     totals = {}
     for name, value in leaves.items():
-        if ".xlna" in name and "body thermal" in name:
+        if "body thermal" not in name:
+            continue
+        found = FLAT_DEVICE.search(name) if flat else None
+        if ".xlna" in name or found and flat.get(found[1], ("", ""))[1] == "rppd":
             totals[name] = value
     if not totals:
         raise NoiseError("no rppd body thermal noise found in the LNAs")
     return sorted(name for name, value in totals.items() if not value > 0)
 
 
-def estimate(folder, flo):
+def estimate(folder, flo, flat=None):
     folded = 0.0
     shares = {}
     source_fund = None
@@ -164,16 +209,16 @@ def estimate(folder, flo):
         path = os.path.join(folder, f"nf_rf_{k}.txt")
         total, leaves = components(at_frequency(read_print(path), k * flo + OFFSET, path))
         if k == 1:
-            silent = silent_resistors(leaves)
+            silent = silent_resistors(leaves, flat)
             if silent:
                 raise NoiseError(f"rppd with no thermal noise: {', '.join(silent[:4])}")
-            source_fund = sum(value for name, value in leaves.items() if group(name) == "source")
+            source_fund = sum(value for name, value in leaves.items() if group(name, flat) == "source")
             if not source_fund > 0:
                 raise NoiseError("the source resistors make no noise at fLO")
         weight = (fourier(k) / fourier(1)) ** 2
         folded += weight * total
         for name, value in leaves.items():
-            label = group(name)
+            label = group(name, flat)
             shares[label] = shares.get(label, 0.0) + weight * value
     # With the LO static the switches pass the LNAs' own 4 MHz noise straight into BB1, which
     # the running LO, having no DC term, would move up to fLO. Only the baseband stages'
@@ -206,7 +251,7 @@ def main():
         lines, _ = sensed_netlist(bench.receiver_text(cells))
         deck = bench.deck_head("QUOSIX noise estimate, static LO", header)
         bench.run_ngspice(folder, "nf", deck + lines + bench.static_fixture() + control(flo))
-        figures = estimate(folder, flo)
+        figures = estimate(folder, flo, flat_core(lines))
     except (NoiseError, NetlistError, BenchError, OSError) as error:
         print(f"nf error: {error}", file=sys.stderr)
         return 1

@@ -32,10 +32,12 @@ def open_loop(lines, subckt, net, moves):
 
 # loops
 
+LNA_LOOPS = [("pm_lna_cm", ["cmc"], "se"), ("gm_lna_dm", ["cgp", "cgn"], "dm"), ("gm_lna_cm", ["cgp", "cgn"], "cm")]
+
+
 def loops(lines):
     """Each loop: (figure, subcircuit to open, nets, probe mode, instance paths)."""
     core = instances_of(lines, "quosix_rx", "quosix_core")[0]
-    lnas = [f"xrx.{core}.{name}" for name in instances_of(lines, "quosix_core", "quosix_lna")]
     bb1s = [f"xrx.{name}" for name in instances_of(lines, "quosix_rx", "quosix_bb1")]
     sums = [f"xrx.{name}" for name in instances_of(lines, "quosix_rx", "quosix_sum")]
     ota_in_bb1 = instances_of(lines, "quosix_bb1", "quosix_ota")[0]
@@ -47,10 +49,20 @@ def loops(lines):
         ("pm_bb1_cm", "quosix_ota", ["cmc"], "se", [f"{path}.{ota_in_bb1}" for path in bb1s]),
         ("pm_sum_dm", "quosix_sum", sum_out, "dm", sums),
         ("pm_sum_cm", "quosix_ota", ["cmc"], "se", [f"{path}.{ota_in_sum}" for path in sums]),
-        ("pm_lna_cm", "quosix_lna", ["cmc"], "se", lnas),
-        ("gm_lna_dm", "quosix_lna", ["cgp", "cgn"], "dm", lnas),
-        ("gm_lna_cm", "quosix_lna", ["cgp", "cgn"], "cm", lnas),
-    ]
+    ] + lna_loops(lines, f"xrx.{core}")
+
+
+def lna_loops(lines, core_path):
+    """The LNA loops, inside each quosix_lna of a schematic core, or on the flat nets of the
+    extracted core, where the net cmc of LNA instance xlna1 is named xlna1_cmc."""
+    try:
+        lnas = instances_of(lines, "quosix_core", "quosix_lna")
+    except NetlistError:
+        flat = instances_of(bench.schematic_lines("quosix_core"), "quosix_core", "quosix_lna")
+        return [(figure, "quosix_core", [f"{lna}_{net}" for net in nets], mode, [core_path])
+                for lna in flat for figure, nets, mode in LNA_LOOPS]
+    return [(figure, "quosix_lna", nets, mode, [f"{core_path}.{lna}" for lna in lnas])
+            for figure, nets, mode in LNA_LOOPS]
 
 
 def ota_ports(lines, parent, instance):
@@ -74,7 +86,7 @@ def probed_netlist(text):
         for net in nets:
             if (subckt, net) in broken:
                 continue
-            moves = gates_only if subckt in ("quosix_ota", "quosix_lna") else all_but("quosix_ota")
+            moves = gates_only if subckt in ("quosix_ota", "quosix_lna", "quosix_core") else all_but("quosix_ota")
             lines = open_loop(lines, subckt, net, moves)
             broken.add((subckt, net))
     return lines
@@ -163,9 +175,10 @@ def gain_margin(gain):
 
 def run_state(folder, header, netlist, state_high):
     lines = probed_netlist(netlist)
-    entries, keys = [], []
+    entries, keys, counts = [], [], {}
     for figure, subckt, nets, mode, paths in loops(lines):
-        for index, path in enumerate(paths):
+        for path in paths:
+            index = counts[figure] = counts.get(figure, -1) + 1
             key = f"{'high' if state_high else 'low'}_{figure}_{index}"
             entries.append((key, path, nets, mode))
             keys.append((figure, key))

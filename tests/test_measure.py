@@ -170,3 +170,51 @@ def test_receive_known_answer(tmp_path):
     assert figures["hr3_stage1_db"] == pytest.approx(20.0, abs=1e-6)
     assert figures["phase_err_deg"] == pytest.approx(math.degrees(0.01), abs=1e-6)
     assert figures["power_mw"] == pytest.approx(30.0, rel=1e-9)
+
+
+def phases_text(rows):
+    lines = ["high = 1.2"]
+    for phase, values in rows.items():
+        lines.append(phase + " " + " ".join(f"{part:.6e}" for value in values for part in (value.real, value.imag)))
+    return "\n".join(lines) + "\n"
+
+
+def planned_rows(unit, swap=None):
+    rows = {phase: tuple(unit * sign for sign in signs) for phase, signs in measure.PHASE_MAP.items()}
+    if swap:
+        rows[swap[0]], rows[swap[1]] = rows[swap[1]], rows[swap[0]]
+    return rows
+
+
+def test_phase_map_reads_zero_error_on_the_plan(tmp_path):
+    unit = complex(3e-3, -1e-3)
+    (tmp_path / "phases.txt").write_text(phases_text(planned_rows(unit)))
+    figures = measure.phase_map_figures(str(tmp_path))
+    assert figures["phase_map_error"] == pytest.approx(0, abs=1e-5)
+    assert figures["path_mv"] == pytest.approx(abs(unit) * 1e3)
+
+
+def test_phase_map_finds_a_mixer_on_the_wrong_phase(tmp_path):
+    unit = complex(3e-3, -1e-3)
+    rows = planned_rows(unit)
+    # mixer b1 on the third phase: lo2p no longer feeds B, lo3p feeds it twice
+    rows["vlo2p"] = (unit, 0j, 0j)
+    rows["vlo3p"] = (0j, 2 * unit, unit)
+    (tmp_path / "phases.txt").write_text(phases_text(rows))
+    assert measure.phase_map_figures(str(tmp_path))["phase_map_error"] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_phase_map_finds_a_reversed_quad(tmp_path):
+    unit = complex(3e-3, -1e-3)
+    rows = planned_rows(unit)
+    rows["vlo1p"] = (unit, 0j, unit)
+    (tmp_path / "phases.txt").write_text(phases_text(rows))
+    assert measure.phase_map_figures(str(tmp_path))["phase_map_error"] == pytest.approx(2.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("text", ["", "high = 1.2\nvlo1p 1 2 3\n", "vlo9p 1 0 0 0 0 0\n",
+                                  "vlo1p 1 0 0 0 0 x\n"])
+def test_phase_map_refuses_garbled_or_missing_runs(tmp_path, text):
+    (tmp_path / "phases.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_map_figures(str(tmp_path))

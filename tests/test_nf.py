@@ -79,3 +79,33 @@ def test_run_at_wrong_frequency_fails():
     assert nf.at_frequency(pairs, 5.004e9, "run") is pairs
     with pytest.raises(nf.NoiseError):
         nf.at_frequency(pairs, 1.004e9, "run")
+
+
+def extracted_core():
+    path = os.path.join(os.path.dirname(__file__), "cases", "core_extracted.sp")
+    with open(path) as handle:
+        return nf.netlist.logical_lines(handle.read())
+
+
+def test_flat_core_devices_are_told_by_their_nets():
+    devices = nf.flat_core(extracted_core())
+    assert {name: label for name, (label, _) in devices.items()} == {
+        "x0": "lna_cg", "x1": "lna_cg", "x2": "lna_return", "x3": "lna_cs", "x4": "lna_cs",
+        "x5": "lna_other", "x6": "lna_other", "x7": "switches", "x8": "lna_other",
+        "c0": "lna_other", "c1": "lna_other"}
+    assert nf.group("onoise_n.xrx.xcore.x2.nr1_body thermal noise", devices) == "lna_return"
+    assert nf.group("onoise_n.xrx.xcore.x7.nsg13_lv_nmos_idid", devices) == "switches"
+    assert nf.group("onoise_n.xrx.xbb1a.xota.xmip.nsg13_lv_pmos_idid", devices) == "other"
+
+
+def test_schematic_core_has_no_flat_map():
+    lines = nf.netlist.logical_lines(".subckt quosix_core a b\nxlna1 a b quosix_lna\n.ends\n")
+    assert nf.flat_core(lines) is None
+
+
+def test_silent_rppd_is_found_in_a_flat_core():
+    devices = nf.flat_core(extracted_core())
+    leaves = {"onoise_n.xrx.xcore.x2.nr1_body thermal noise": 1e-18,
+              "onoise_n.xrx.xcore.x5.nr1_body thermal noise": 0.0,
+              "onoise_n.xrx.xbb1a.xrfp.nr1_body thermal noise": 0.0}
+    assert nf.silent_resistors(leaves, devices) == ["onoise_n.xrx.xcore.x5.nr1_body thermal noise"]

@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 import pytest
@@ -116,3 +117,25 @@ def test_garbled_run_fails(tmp_path):
     path.write_text("frequency yre yim ire\n1 2 3 4\n")
     with pytest.raises((stability.StabilityError, stability.NetlistError)):
         stability.read_run(str(path))
+
+
+def test_lna_loops_on_the_flat_extracted_core():
+    path = os.path.join(os.path.dirname(__file__), "cases", "core_extracted.sp")
+    with open(path) as handle:
+        lines = stability.logical_lines(handle.read())
+    found = stability.lna_loops(lines, "xrx.xcore")
+    assert ("pm_lna_cm", "quosix_core", ["xlna1_cmc"], "se", ["xrx.xcore"]) in found
+    assert ("gm_lna_dm", "quosix_core", ["xlna2_cgp", "xlna2_cgn"], "dm", ["xrx.xcore"]) in found
+    assert len(found) == 6
+    opened = stability.open_loop(lines, "quosix_core", "xlna1_cmc", stability.gates_only)
+    text = "\n".join(opened)
+    # only the trim device's gate moves; the resistor and the coupling capacitor stay
+    assert "X6 xlna1_sinkbias xlna1_cmc_tian vdd vdd" in text
+    assert "X5 xlna1_cmc xlna1_mirror vss rppd" in text
+    assert "C1 xlna1_cmc xlna1_drainp" in text
+
+
+def test_lna_loops_on_the_schematic_core():
+    lines = stability.logical_lines(".subckt quosix_core a b\nxlna1 a b quosix_lna\nxlna2 a b quosix_lna\n.ends\n")
+    found = stability.lna_loops(lines, "xrx.xcore")
+    assert ("pm_lna_cm", "quosix_lna", ["cmc"], "se", ["xrx.xcore.xlna1", "xrx.xcore.xlna2"]) in found

@@ -72,17 +72,22 @@ adjacent phases, and draw 1.6 to 2.1 mA each at 1.5 GHz. Their phase skew sigma 
 
 ```
 make          # the receiver at tt, nominal devices: gain, HR3, phases and power
-make test     # pytest, then signoff run on every configuration, then signoff/pending
+make test     # pytest, then the core's layout and extraction, signoff run on every configuration, signoff/pending
+make layout   # the core's GDS (build/layout/quosix_core.gds) from layout/core.py
+make extract  # the core extracted by Magic (C only), its stripes merged for the receiver's benches
+make routes   # the route resistance of every mixer path, from the drawn geometry
+make corners  # every block's shortest bench at the crossed corners (benches/crossed.toml), outside CI
+make cputime  # the CPU time of the whole-receiver transients (see below)
 ```
 
-`make cputime` measures the CPU time of the whole-receiver transients (see below), and
-`.ci/run` installs what the project uses and runs `make test`.
-
-The project needs the sign-off tool `signoff` on the PATH, with ngspice 45 and the
-ihp-sg13g2 kit under `PDK_ROOT`. `make test` runs `signoff run signoff/quosix.toml`, whose
-last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item stands in `signoff/pending` with its reason, and `make test` passes on it and
-prints that list. SIGNOFF FAIL or ERROR fails `make test`.
+`.ci/run` installs what the project uses and runs `make test`. The project needs the
+sign-off tool `signoff` on the PATH, with ngspice 45, KLayout, Magic, netgen and the
+ihp-sg13g2 kit under `PDK_ROOT`. `make test` runs `signoff run` on `signoff/core.toml` (the
+drawn core: DRC, LVS, extraction, its own row and the layout fault) and on
+`signoff/quosix.toml` (the receiver), and the last line of each is its verdict. Only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`
+with its reason, and `make test` passes on it and prints that list. SIGNOFF FAIL or ERROR
+fails `make test`.
 
 ## Ports of quosix_rx
 
@@ -98,23 +103,33 @@ prints that list. SIGNOFF FAIL or ERROR fails `make test`.
 ## Blocks
 
 Each block is a hand-written SPICE subcircuit in `circuits/`, on the kit's sg13_lv MOS,
-rppd and cap_cmim, with estimated wire loads (`cparasitic`) on the LO gate nets, the LNA
-outputs and the mixer nodes.
+rppd and cap_cmim. The core is drawn (see Layout below) and simulated as extracted. The
+blocks that are not drawn yet carry estimated wire loads (`cparasitic`), among them 30 fF
+on each LO gate net for the stub from its driver to the core.
 
 | Cell | Contents |
 |---|---|
 | quosix_lna | common-gate NMOS with its source on the RF pin (0.4 mA, 640 ohm DC return), inverter common-source stage cross-driven from the other pin, CMFB on the NMOS sink bias, Ca/Cb divider on the CG gates, 10 pF DC blocks, 5.1 mA at tt |
-| quosix_mixer | double-balanced quad of 56/0.13 um NMOS switches, 18 ohm at tt |
-| quosix_lodrv | two inverters, 36/96 then 80/144 um, to the gates of four switches |
+| quosix_mixer | double-balanced quad of 56/0.13 um NMOS switches, 18 ohm at tt, with a shorted dummy at each end |
+| quosix_lodrv | two inverters to the gates of four switches: 68 um NMOS and 208 um PMOS (L = 0.2 um, eight separate stripe groups, so that their length draws average), then 80 um NMOS in two groups and 130 um PMOS in four, 15 MOS instances |
 | quosix_ota | fully differential two-stage OTA, PMOS input, self-biased first-stage loads, five-transistor CMFB that also pulls the outputs down, 17 MOS devices |
 | quosix_bias | mirrors from iref, and the 0.25 V and 0.6 V references |
-| quosix_core | two LNAs and six mixers on the phase map |
+| quosix_core | two LNAs and six mixers on the phase map, drawn |
 | quosix_bb1 | OTA with RF 2.59 kohm, CF 6.15 pF, and 14.7 pF across its inputs |
 | quosix_sum | OTA with 20 kohm inputs and a 10 kohm feedback (0.34 pF across it) |
 | quosix_rx | the receiver |
 
 The phase map is that of the plan: BB1 A takes LNA 1 on lo1 and LNA 2 on lo2, BB1 B takes
 LNA 1 on lo2 and LNA 2 on lo3, and BB1 C takes LNA 1 on lo3 and LNA 2 on lo1 reversed.
+
+## Layout
+
+The core (two LNAs and six mixer quads, 552 x 367 um) is drawn by `layout/core.py` with the
+kit's PCells: the two LNAs' common-gate, common-source and sink devices, Ca and Cb
+interleaved in common centroid, each mixer quad in common centroid with end dummies, the
+six LO lines of equal length between vss shields, and matched wide routes from the LNA
+outputs to the mixers and on to the BB1 ports. `doc/layout.rst` gives the floor plan and the
+extracted LO line capacitances and route resistances. No GDS or extraction is committed.
 
 ## Benches
 
@@ -131,7 +146,9 @@ the RF pins from 2 x 50 ohm through a DC block, the LO inputs from 25 ps pulses 
 | stability | every loop by Tian's method on a probed copy of the netlist, all phases low and lo1p high, every instance (`quosix/stability.py`) |
 | startup | LO idle: supply and iref ramped together, iref 1 us late, and every OTA output starting at vdd |
 | nf | noise figure estimate from .noise with a static LO, folded with the effective LO's Fourier coefficients (`quosix/nf.py`) |
-| lodrv | 50 LO driver copies with their own mismatch draws at 1.5 GHz: delays, edges, skew sigma, gate amplitude, time above 0.9 V |
+| lodrv | 50 LO driver copies with their own mismatch draws, each on four switches and the core's LO line, at 1.5 GHz: every switch timed by its own drain current at the corner's threshold (channel at 0.25 V), turn-off and turn-on sigma per mixer path, gap to the next phase (mean, mean less four sigma), edges, gate amplitude, time above 0.9 V |
+| phases | the receiver with each LO phase held high in turn, AC at 1 GHz: the signal at each BB1 input against the plan's phase map, as the worst departure in units of one path |
+| core | (`signoff/core.toml`) the extracted core alone with lo1p held high, loaded by the three BB1 stages and fed by the bias block: current into BB1 A per volt across the RF pins at 1 GHz |
 
 The noise of a clocked circuit cannot be simulated in ngspice, whose devices are silent in
 transient and which has no periodic noise analysis, so the noise figure is an estimate
