@@ -38,113 +38,73 @@ ff_wcs      ff       1.32 V  -40 C        wcs             Fast devices with slow
 Runs
 ----
 
-Every bench was run once at each crossing with nominal devices (``--samples 0``). The s11
-bench runs at fLO = 1.5 GHz, which its row sets, and the others at 1 GHz. The five
-crossings were given to one call per bench, with the corners joined by commas, and
-signoff runs each crossing in its own folder under ``build/signoff/crossed.sim.*/spec/``:
+Every block's bench was run at each crossing on the final design: the drawn core as
+extracted (``make extract``) with the other blocks as schematic, and the LO driver with
+both stages in stripe groups. ``make corners`` (``signoff run benches/crossed.toml``) gave
+every row but the receive rows, whose runs hit signoff's 30 minute time-out while another
+full run shared the machine. The receive bench now allows 60 minutes, and it was run again
+alone, and so were the LO driver rows, which the first ``make corners`` ran at sf_cold only:
 
 .. code-block:: sh
 
-   signoff sim benches/crossed.toml receive --corner sf_cold,fs_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2
-   signoff sim benches/crossed.toml s11 stability startup nf --corner sf_cold,fs_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1
+   make corners
+   signoff sim benches/crossed.toml receive --corner sf_cold,fs_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 5
+   signoff sim benches/crossed.toml lodrv --corner fs_cold --samples 2
 
-The table gives the call for one crossing alone, which runs the same deck. Every figure is
-from the schematic with the estimated wire loads of the LNA and the LO gate nets. The core's
-estimated mixer-to-BB1 loads (40 fF on each BB1 input node) were taken out of
-``circuits/quosix_core.sp`` while the runs were made, because the core is being drawn. The
-runs that started before that change (receive at sf_cold and fs_cold, nf at every
-crossing, s11 at sf_cold and fs_cold) include them, and the others do not. Next to the
-14.7 pF across each BB1 input they are small. The LO driver rows (two fixed-seed mismatch
-samples) were not run yet.
+The other benches run at fLO = 1 GHz, s11 at 1.5 GHz (which its row sets) and lodrv at
+1.5 GHz with two fixed seeds of 50 driver copies each (the worse sample is given). Nominal
+devices elsewhere.
 
 Results
 -------
 
-=========  =========  ==========  ==================================  ==================================  ================  ==============================================================================
-Block      Bench      Crossing    Figure                              Limit                               Verdict           Command
-=========  =========  ==========  ==================================  ==================================  ================  ==============================================================================
-receiver   receive    sf_cold     hr3_db 103.8 dB (schematic)         at least 40 dB                      met               ``signoff sim benches/crossed.toml receive --corner sf_cold --samples 0``
-receiver   receive    fs_cold     hr3_db 90.3 dB (schematic)          at least 40 dB                      met               ``signoff sim benches/crossed.toml receive --corner fs_cold --samples 0``
-receiver   receive    ff_hot_low  hr3_db 68.8 dB (schematic)          at least 40 dB                      met               ``signoff sim benches/crossed.toml receive --corner ff_hot_low --samples 0``
-receiver   receive    ss_bcs      hr3_db 88.0 dB (schematic)          at least 40 dB                      met               ``signoff sim benches/crossed.toml receive --corner ss_bcs --samples 0``
-receiver   receive    ff_wcs      hr3_db 72.6 dB (schematic)          at least 40 dB                      met               ``signoff sim benches/crossed.toml receive --corner ff_wcs --samples 0``
-receiver   receive    sf_cold     gain_db 29.81 dB (schematic)        at least 25 dB                      met               ``signoff sim benches/crossed.toml receive --corner sf_cold --samples 0``
-receiver   receive    fs_cold     gain_db 31.20 dB (schematic)        at least 25 dB                      met               ``signoff sim benches/crossed.toml receive --corner fs_cold --samples 0``
-receiver   receive    ff_hot_low  gain_db 28.66 dB (schematic)        at least 25 dB                      met               ``signoff sim benches/crossed.toml receive --corner ff_hot_low --samples 0``
-receiver   receive    ss_bcs      gain_db 27.81 dB (schematic)        at least 25 dB                      met               ``signoff sim benches/crossed.toml receive --corner ss_bcs --samples 0``
-receiver   receive    ff_wcs      gain_db 31.37 dB (schematic)        at least 25 dB                      met               ``signoff sim benches/crossed.toml receive --corner ff_wcs --samples 0``
-receiver   nf         sf_cold     nf_est_db 5.45 dB (schematic)       at most 9 dB                        met               ``signoff sim benches/crossed.toml nf --corner sf_cold --samples 0``
-receiver   nf         fs_cold     nf_est_db 5.51 dB (schematic)       at most 9 dB                        met               ``signoff sim benches/crossed.toml nf --corner fs_cold --samples 0``
-receiver   nf         ff_hot_low  nf_est_db 5.78 dB (schematic)       at most 9 dB                        met               ``signoff sim benches/crossed.toml nf --corner ff_hot_low --samples 0``
-receiver   nf         ss_bcs      nf_est_db 5.87 dB (schematic)       at most 9 dB                        met               ``signoff sim benches/crossed.toml nf --corner ss_bcs --samples 0``
-receiver   nf         ff_wcs      nf_est_db 5.39 dB (schematic)       at most 9 dB                        met               ``signoff sim benches/crossed.toml nf --corner ff_wcs --samples 0``
-LNA pair   s11        sf_cold     s11_db -8.89 dB (schematic)         at most -10 dB at 1.5 GHz, stretch  missed (stretch)  ``signoff sim benches/crossed.toml s11 --corner sf_cold --samples 0``
-LNA pair   s11        fs_cold     s11_db -10.56 dB (schematic)        at most -10 dB at 1.5 GHz, stretch  met               ``signoff sim benches/crossed.toml s11 --corner fs_cold --samples 0``
-LNA pair   s11        ff_hot_low  s11_db -9.32 dB (schematic)         at most -10 dB at 1.5 GHz, stretch  missed (stretch)  ``signoff sim benches/crossed.toml s11 --corner ff_hot_low --samples 0``
-LNA pair   s11        ss_bcs      s11_db -8.87 dB (schematic)         at most -10 dB at 1.5 GHz, stretch  missed (stretch)  ``signoff sim benches/crossed.toml s11 --corner ss_bcs --samples 0``
-LNA pair   s11        ff_wcs      s11_db -10.35 dB (schematic)        at most -10 dB at 1.5 GHz, stretch  met               ``signoff sim benches/crossed.toml s11 --corner ff_wcs --samples 0``
-LNA        stability  sf_cold     pm_lna_cm_deg 71.4 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner sf_cold --samples 0``
-LNA        stability  fs_cold     pm_lna_cm_deg 70.3 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner fs_cold --samples 0``
-LNA        stability  ff_hot_low  pm_lna_cm_deg 81.8 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner ff_hot_low --samples 0``
-LNA        stability  ss_bcs      pm_lna_cm_deg 81.6 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner ss_bcs --samples 0``
-LNA        stability  ff_wcs      pm_lna_cm_deg 71.0 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner ff_wcs --samples 0``
-LNA        stability  sf_cold     gm_lna_db 26.2 dB (schematic)       at least 6 dB                       met               ``signoff sim benches/crossed.toml stability --corner sf_cold --samples 0``
-LNA        stability  fs_cold     gm_lna_db 23.7 dB (schematic)       at least 6 dB                       met               ``signoff sim benches/crossed.toml stability --corner fs_cold --samples 0``
-LNA        stability  ff_hot_low  gm_lna_db 28.4 dB (schematic)       at least 6 dB                       met               ``signoff sim benches/crossed.toml stability --corner ff_hot_low --samples 0``
-LNA        stability  ss_bcs      gm_lna_db 30.6 dB (schematic)       at least 6 dB                       met               ``signoff sim benches/crossed.toml stability --corner ss_bcs --samples 0``
-LNA        stability  ff_wcs      gm_lna_db 22.1 dB (schematic)       at least 6 dB                       met               ``signoff sim benches/crossed.toml stability --corner ff_wcs --samples 0``
-BB1        stability  sf_cold     pm_bb1_dm_deg 80.7 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner sf_cold --samples 0``
-BB1        stability  fs_cold     pm_bb1_dm_deg 80.9 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner fs_cold --samples 0``
-BB1        stability  ff_hot_low  pm_bb1_dm_deg 79.7 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner ff_hot_low --samples 0``
-BB1        stability  ss_bcs      pm_bb1_dm_deg 78.3 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner ss_bcs --samples 0``
-BB1        stability  ff_wcs      pm_bb1_dm_deg 84.0 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner ff_wcs --samples 0``
-BB1        stability  sf_cold     pm_bb1_cm_deg 86.7 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner sf_cold --samples 0``
-BB1        stability  fs_cold     pm_bb1_cm_deg 78.9 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner fs_cold --samples 0``
-BB1        stability  ff_hot_low  pm_bb1_cm_deg 83.0 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner ff_hot_low --samples 0``
-BB1        stability  ss_bcs      pm_bb1_cm_deg 89.6 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner ss_bcs --samples 0``
-BB1        stability  ff_wcs      pm_bb1_cm_deg 75.5 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner ff_wcs --samples 0``
-SUM        stability  sf_cold     pm_sum_dm_deg 61.0 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner sf_cold --samples 0``
-SUM        stability  fs_cold     pm_sum_dm_deg 62.7 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner fs_cold --samples 0``
-SUM        stability  ff_hot_low  pm_sum_dm_deg 59.1 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner ff_hot_low --samples 0``
-SUM        stability  ss_bcs      pm_sum_dm_deg 57.5 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner ss_bcs --samples 0``
-SUM        stability  ff_wcs      pm_sum_dm_deg 67.5 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner ff_wcs --samples 0``
-SUM        stability  sf_cold     pm_sum_cm_deg 84.1 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner sf_cold --samples 0``
-SUM        stability  fs_cold     pm_sum_cm_deg 76.1 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner fs_cold --samples 0``
-SUM        stability  ff_hot_low  pm_sum_cm_deg 77.8 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner ff_hot_low --samples 0``
-SUM        stability  ss_bcs      pm_sum_cm_deg 86.9 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner ss_bcs --samples 0``
-SUM        stability  ff_wcs      pm_sum_cm_deg 71.6 deg (schematic)  at least 45 deg                     met               ``signoff sim benches/crossed.toml stability --corner ff_wcs --samples 0``
-all loops  startup    sf_cold     cm_error_v 5.5 mV (schematic)       at most 20 mV                       met               ``signoff sim benches/crossed.toml startup --corner sf_cold --samples 0``
-all loops  startup    fs_cold     cm_error_v 1.4 mV (schematic)       at most 20 mV                       met               ``signoff sim benches/crossed.toml startup --corner fs_cold --samples 0``
-all loops  startup    ff_hot_low  cm_error_v 3.0 mV (schematic)       at most 20 mV                       met               ``signoff sim benches/crossed.toml startup --corner ff_hot_low --samples 0``
-all loops  startup    ss_bcs      cm_error_v 10.8 mV (schematic)      at most 20 mV                       met               ``signoff sim benches/crossed.toml startup --corner ss_bcs --samples 0``
-all loops  startup    ff_wcs      cm_error_v 3.2 mV (schematic)       at most 20 mV                       met               ``signoff sim benches/crossed.toml startup --corner ff_wcs --samples 0``
-all loops  startup    sf_cold     cm_error_run2 5.5 mV (schematic)    at most 20 mV                       met               ``signoff sim benches/crossed.toml startup --corner sf_cold --samples 0``
-all loops  startup    fs_cold     cm_error_run2 1.3 mV (schematic)    at most 20 mV                       met               ``signoff sim benches/crossed.toml startup --corner fs_cold --samples 0``
-all loops  startup    ff_hot_low  cm_error_run2 3.0 mV (schematic)    at most 20 mV                       met               ``signoff sim benches/crossed.toml startup --corner ff_hot_low --samples 0``
-all loops  startup    ss_bcs      cm_error_run2 10.8 mV (schematic)   at most 20 mV                       met               ``signoff sim benches/crossed.toml startup --corner ss_bcs --samples 0``
-all loops  startup    ff_wcs      cm_error_run2 3.2 mV (schematic)    at most 20 mV                       met               ``signoff sim benches/crossed.toml startup --corner ff_wcs --samples 0``
-all loops  startup    sf_cold     cm_error_run3 5.5 mV (schematic)    at most 20 mV                       met               ``signoff sim benches/crossed.toml startup --corner sf_cold --samples 0``
-all loops  startup    fs_cold     cm_error_run3 1.4 mV (schematic)    at most 20 mV                       met               ``signoff sim benches/crossed.toml startup --corner fs_cold --samples 0``
-all loops  startup    ff_hot_low  cm_error_run3 3.0 mV (schematic)    at most 20 mV                       met               ``signoff sim benches/crossed.toml startup --corner ff_hot_low --samples 0``
-all loops  startup    ss_bcs      cm_error_run3 10.8 mV (schematic)   at most 20 mV                       met               ``signoff sim benches/crossed.toml startup --corner ss_bcs --samples 0``
-all loops  startup    ff_wcs      cm_error_run3 3.2 mV (schematic)    at most 20 mV                       met               ``signoff sim benches/crossed.toml startup --corner ff_wcs --samples 0``
-LO driver  lodrv      sf_cold     turnoff_sigma_ps, not run yet       at most 0.3 ps                      not run yet       ``signoff sim benches/crossed.toml lodrv --corner sf_cold --samples 2``
-LO driver  lodrv      fs_cold     turnoff_sigma_ps, not run yet       at most 0.3 ps                      not run yet       ``signoff sim benches/crossed.toml lodrv --corner fs_cold --samples 2``
-LO driver  lodrv      ff_hot_low  turnoff_sigma_ps, not run yet       at most 0.3 ps                      not run yet       ``signoff sim benches/crossed.toml lodrv --corner ff_hot_low --samples 2``
-LO driver  lodrv      ss_bcs      turnoff_sigma_ps, not run yet       at most 0.3 ps                      not run yet       ``signoff sim benches/crossed.toml lodrv --corner ss_bcs --samples 2``
-LO driver  lodrv      ff_wcs      turnoff_sigma_ps, not run yet       at most 0.3 ps                      not run yet       ``signoff sim benches/crossed.toml lodrv --corner ff_wcs --samples 2``
-LO driver  lodrv      sf_cold     gap_4sigma_ps, not run yet          at least 0 ps                       not run yet       ``signoff sim benches/crossed.toml lodrv --corner sf_cold --samples 2``
-LO driver  lodrv      fs_cold     gap_4sigma_ps, not run yet          at least 0 ps                       not run yet       ``signoff sim benches/crossed.toml lodrv --corner fs_cold --samples 2``
-LO driver  lodrv      ff_hot_low  gap_4sigma_ps, not run yet          at least 0 ps                       not run yet       ``signoff sim benches/crossed.toml lodrv --corner ff_hot_low --samples 2``
-LO driver  lodrv      ss_bcs      gap_4sigma_ps, not run yet          at least 0 ps                       not run yet       ``signoff sim benches/crossed.toml lodrv --corner ss_bcs --samples 2``
-LO driver  lodrv      ff_wcs      gap_4sigma_ps, not run yet          at least 0 ps                       not run yet       ``signoff sim benches/crossed.toml lodrv --corner ff_wcs --samples 2``
-=========  =========  ==========  ==================================  ==================================  ================  ==============================================================================
+=========================  ===========  ===========  ===========  ===========  ===========  ==================  =========
+Block, figure              sf_cold      fs_cold      ff_hot_low   ss_bcs       ff_wcs       Limit               Verdict
+=========================  ===========  ===========  ===========  ===========  ===========  ==================  =========
+receiver, hr3_db           104.4        84.7         114.3        81.6         94.1         at least 40 dB      met
+receiver, gain_db          29.73        31.13        28.50        27.64        31.30        at least 25 dB      met
+receiver, nf_est_db        5.48         5.54         5.83         5.93         5.41         at most 9 dB        met
+LNA pair, s11_db           -8.58        -9.74        -8.83        -8.47        -9.64        at most -10 dB      missed (stretch)
+LNA, pm_lna_cm_deg         64.8         63.2         77.4         77.1         64.2         at least 45 deg     met
+LNA, gm_lna_db             25.2         22.6         27.2         29.6         21.0         at least 6 dB       met
+BB1, pm_bb1_dm_deg         80.7         80.9         79.7         78.3         84.0         at least 45 deg     met
+BB1, pm_bb1_cm_deg         87.3         79.2         83.0         89.7         75.5         at least 45 deg     met
+SUM, pm_sum_dm_deg         61.0         62.7         59.1         57.5         67.5         at least 45 deg     met
+SUM, pm_sum_cm_deg         84.1         76.1         77.8         86.9         71.6         at least 45 deg     met
+all loops, startup (mV)    5.5          1.4          3.0          10.8         3.2          at most 20 mV       met
+LO driver, turnoff sigma   0.256 ps     0.222 ps     0.286 ps     0.278 ps     0.220 ps     at most 0.3 ps      met
+LO driver, gap less 4 sig  16.6 ps      0.93 ps      3.04 ps      15.7 ps      2.37 ps      at least 0 ps       met
+=========================  ===========  ===========  ===========  ===========  ===========  ==================  =========
+
+The start-up figure is the worst of the three runs (supply and iref together, iref 1 us
+late, every OTA output starting at vdd), which agree within 0.1 mV. Every figure is from
+``build/signoff/crossed/spec/values.csv`` of ``make corners`` or from the two ``signoff sim``
+calls above, and every row can be rerun alone with ``signoff sim benches/crossed.toml
+BENCH --corner NAME``.
+
+The gain is lowest at ss_bcs (27.64 dB), above the 27.41 dB of the locked ss_hot corner, so
+ss_hot stays the gain corner. The start-up error is largest at ss_bcs (10.8 mV, against
+6.5 mV at the locked corners), and so is the summing stage's differential margin loss
+(57.5 deg). The LNA's Ca/Cb gain margin is lowest at ff_wcs (21.0 dB) and its common-mode
+margin at fs_cold (63.2 deg).
+
+What failed
+-----------
+
+Two rows of the LO driver missed on the first pass, with only the driver's first stage in
+stripe groups: the turn-off sigma at ff_hot_low (0.32 ps) and the four-sigma gap at fs_cold
+(-0.05 to +0.2 ps). Both came from the second-stage PMOS drawn as one instance, and the
+driver was mended (see the failure log). The input match misses at every crossing, which
+the next section explains. It is a stretch row and stands in the pending list. Nothing
+else missed.
 
 Input match at the low supply
 -----------------------------
 
-The s11 stretch row is missed at the three crossings at 1.08 V and met at both crossings at
-1.32 V. The pin impedance below is split into a conductance and a capacitance per pin, at
+A first pass on the schematic core, before the core was drawn, missed the s11 stretch row
+at the three crossings at 1.08 V and met it at both crossings at 1.32 V. With the extracted
+core it misses at all five, because each LNA output carries about 200 fF more than the
+schematic had estimated. The pin impedance below is split into a conductance and a capacitance per pin, at
 the 1.52 GHz tone. With 1.33 pF on a pin, -10 dB needs a conductance of at least 18.4 mS.
 
 ==========  =========  ===========================  ===================  ===================
@@ -180,13 +140,5 @@ ss_hot and 1.5 GHz while the receiver reads -8.5 dB. An AC run of the LNA pair a
 ss_hot with the drain loads above in place of 25 ohm reads -8.6 dB. There, the branch into
 the CS gates grows from 0.79 to 1.03 pF per pin, and the branch into the CG sources and
 the DC returns falls from 14.2 to 12.4 mS and grows from 0.19 to 0.32 pF. The row is a stretch row, so it gates
-nothing. Every other row is met at every crossing.
+nothing. The figures of this section are from the schematic first pass.
 
-Other figures
--------------
-
-The gain is lowest at ss_bcs (27.81 dB), which is above the 27.6 dB of the locked ss_hot
-corner with wcs passives, so ss_hot stays the gain corner. HR3 is lowest at ff_hot_low
-(68.8 dB). The start-up error at ss_bcs (10.8 mV) is the largest seen so far, against
-6.5 mV at the locked corners. The summing stage's differential margin is lowest at ss_bcs
-(57.5 deg) and the LNA's Ca/Cb gain margin at ff_wcs (22.1 dB).

@@ -21,11 +21,11 @@ it. Commands are run from the project root.
        1.5 GHz. Every phase feeds two first stages with the same third-harmonic sign, so the
        summing stage does not cancel skew, and one mismatch sample can miss 40 dB at 1 GHz.
      - blocks hr3 and hr3_model
-     - Skew budget of 0.25 ps per phase and 0.35 ps per edge at ss_cold and 1.5 GHz, short
-       driver chains. The drivers reach 0.55 ps per phase, because the kit draws one gate
-       length offset per instance (see the failure log), so the budget is not met yet.
-     - ``signoff sim signoff/quosix.toml lodrv --corner ss_cold --samples 1`` (50 driver
-       copies, one draw each), and rows hr3 (two samples at every corner) and hr3_model
+     - Skew budget, now set on the edge that counts (case 11): turn-off sigma of at most
+       0.3 ps per phase at ss_cold and 1.5 GHz, short driver chains. The drivers reach
+       0.24 to 0.26 ps.
+     - Row lodrv_turnoff (50 driver copies, two seeds), and rows hr3 (two samples at every
+       corner) and hr3_model
    * - 2
      - The stability deck at DC sees the LO idle. With the LO running, each LNA output is
        switched into a BB1 input, which moves the LNA CMFB pole, and the Ca/Cb loop is worst
@@ -76,7 +76,7 @@ it. Commands are run from the project root.
      - minor
      - The phase map follows the plan's table exactly (``circuits/quosix_core.sp``).
      - ``receive`` bench figure hr3_stage1_db, and the planted fault
-       ``tests/faults/mixer_wrong_phase.patch`` (row function_tt)
+       ``tests/faults/mixer_wrong_phase.patch`` (row phase_map)
    * - 9
      - One path opens and the next on the same LNA node closes about 20 ps later. The charge
        that the LNA puts on the node in the gap goes to the next path, so a window boundary
@@ -168,7 +168,9 @@ it. Commands are run from the project root.
        PMOS, fast devices hot at low supply, slow devices with fast passives) can break a
        block that every locked corner passes.
      - unknown until run
-     - Each block's shortest bench was run at five crossings (``doc/corners.rst``). The misses
-       are listed in ``signoff/pending`` with their figures.
+     - Each block's shortest bench was run at five crossings (``doc/corners.rst``). The LO
+       driver missed its turn-off sigma at ff_hot_low and its gap at fs_cold, and its second
+       stage was split into stripe groups. The input match (stretch) misses at every
+       crossing and stands in ``signoff/pending``.
      - ``make corners``
 

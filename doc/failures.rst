@@ -205,3 +205,14 @@ ss_hot and 1.5 GHz, with 0.2 dB more gain, but the noise figure estimate rises f
 5.76 dB at ss_hot, so it was not taken and the row stays missed. All figures are from the
 schematic before the core was drawn.
 
+Nominal HR3 floor of the trapezoidal integration
+------------------------------------------------
+With the LO driver's second stage in stripe groups, the receive run at tt with nominal
+devices read an HR3 of 53.2 dB, where the same circuit had read 105 dB before the split and
+reads 83 to 117 dB at the other corners. The same deck with gear integration (reltol of
+1e-3) reads 103.1 dB, with the same gain to 0.001 dB, so the trapezoidal integration sets a
+floor near 53 dB at tt that depends on where its time steps fall on the LO edges. The rows
+are met through it, and the floor can only lower the figures.
+Not fixed: gear takes about half as long again per run, which would put the whole run over
+its bound of 60 minutes. It stands in the pending list.
+

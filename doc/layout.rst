@@ -102,10 +102,13 @@ bottom plate of Cc, against the 50 fF that the schematic had estimated. The BB1 
 carry 69 to 74 fF.
 
 The systematic part of the LO timing shows in the nominal HR3 of the receiver with the
-extracted core, which reads 107.4 dB at tt and fLO = 1.5 GHz (worst of the three outputs,
-gain 29.4 dB), where one phase boundary 0.3 ps late would give about 60 dB. The run was
-``signoff sim signoff/quosix.toml receive --corner tt --samples 0 --at flo=1.5e9`` with
-the schematic LO drivers.
+extracted core, which read 107.4 dB at tt and fLO = 1.5 GHz (worst of the three outputs,
+gain 29.4 dB), where one phase boundary 0.3 ps late would give about 60 dB. That run
+(``signoff sim signoff/quosix.toml receive --corner tt --samples 0 --at flo=1.5e9``) had
+the LO driver before its second stage was split into stripe groups. With the present
+driver the receive run at tt and 1 GHz reads 53.2 dB with the benches' trapezoidal
+integration and 103.1 dB with gear integration on the same deck, so the lower figure is
+the integration's floor (see the README, CPU time).
 
 Sign-off
 --------

@@ -22,51 +22,67 @@ gain mismatch leaves of the third harmonic in the first stage. The ADC is off-ch
 
 ## Results
 
-Every figure below comes from `signoff run signoff/quosix.toml`, or from
-`signoff sim signoff/quosix.toml BENCH`, which runs the same deck at the same corners,
-simulated on the schematic at the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V,
--40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with wcs or bcs resistors and
-capacitors at the slow and fast corners. No layout is drawn yet, so rows that the
-specification states for the extracted core (gain, s11) are judged on the schematic with
-estimated wire loads. Rows at fLO = 1 GHz unless stated.
+Every figure below comes from one `make test` (`.ci/run` in a fresh clone of commit
+bb52666, with `HOME` empty), which runs `signoff run` on `signoff/core.toml` and on
+`signoff/quosix.toml`. The receiver's rows simulate the drawn core as extracted (C only,
+`make extract`) and the other blocks as schematic with estimated wire loads, at the four
+corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
+85 C) and ff_cold (1.32 V, -40 C), with wcs or bcs resistors and capacitors at the slow and
+fast corners. signoff labels these figures "schematic", because not every block is drawn.
+Rows at fLO = 1 GHz unless stated.
 
-| Row | Limit | Worst | Corner | Source | Made by |
-|---|---|---|---|---|---|
-| function_tt: HR3, nominal devices | at least 40 dB | 80.9 dB | tt | schematic | `signoff run signoff/quosix.toml` |
-| function: HR3, nominal devices | at least 40 dB | 80.3 dB | ss_cold | schematic | `signoff run signoff/quosix.toml` |
-| hr3: HR3, two fixed-seed mismatch samples | at least 40 dB | 49.9 dB | ss_hot, sample 2 | schematic | `signoff run signoff/quosix.toml` |
-| hr3_model: HR3 at the 1st percentile, 0.5 to 1.5 GHz | at least 40 dB | not built | | model, pending |  |
-| gain: conversion gain, RF pins to summing outputs | at least 25 dB | 27.6 dB | ss_hot | schematic (row asks extracted core) | `signoff run signoff/quosix.toml` |
-| nf: DSB noise figure at 4 MHz | at most 9 dB | 5.67 dB | ss_hot | estimate from .noise, schematic | `signoff sim signoff/quosix.toml nf` |
-| blocker: desensitisation | at most 1 dB | 0.04 dB | ss_hot | schematic | `signoff run signoff/quosix.toml` |
-| power, with the LO drivers | at most 44 mW | 34.9 mW | tt | schematic | `signoff run signoff/quosix.toml` |
-| agreement: model against transistors | at most 1 dB | not built | | model, pending |  |
-| s11 (stretch), 0.5, 1 and 1.5 GHz | at most -10 dB | -8.5 dB, missed | ss_hot, 1.5 GHz | schematic (row asks extracted core) | `signoff run signoff/quosix.toml` |
-| nf_typ (stretch) | at most 7 dB | 5.58 dB | tt | estimate from .noise, schematic | `signoff sim signoff/quosix.toml nf` |
-| pm_bb1_dm | at least 45 deg | 79.8 deg | ff_cold | schematic | `signoff run signoff/quosix.toml` |
-| pm_bb1_cm | at least 45 deg | 76.4 deg | ff_cold | schematic | `signoff run signoff/quosix.toml` |
-| pm_sum_dm | at least 45 deg | 59.4 deg | ff_cold | schematic | `signoff run signoff/quosix.toml` |
-| pm_sum_cm | at least 45 deg | 72.9 deg | ff_cold | schematic | `signoff run signoff/quosix.toml` |
-| pm_lna_cm | at least 45 deg | 68.9 deg | ff_cold | schematic | `signoff run signoff/quosix.toml` |
-| gm_lna: Ca/Cb loop gain margin | at least 6 dB | 23.1 dB | ff_cold | schematic | `signoff run signoff/quosix.toml` |
-| startup: CM error 2 us after a 1 us ramp | at most 20 mV | 6.5 mV | ss_cold | schematic | `signoff sim signoff/quosix.toml startup` |
-| startup_iref_late (own row) | at most 20 mV | 6.5 mV | ss_cold | schematic | `signoff sim signoff/quosix.toml startup` |
-| startup_outputs_high (own row) | at most 20 mV | 6.5 mV | ss_cold | schematic | `signoff sim signoff/quosix.toml startup` |
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| function_tt: HR3, nominal devices | at least 40 dB | 53.2 dB | tt | extracted core |
+| function: HR3, nominal devices | at least 40 dB | 53.2 dB | tt (83.1 to 116.6 dB elsewhere) | extracted core |
+| hr3: HR3, two fixed-seed mismatch samples | at least 40 dB | 50.9 dB | tt, sample 2 | extracted core |
+| hr3_model: HR3 at the 1st percentile, 0.5 to 1.5 GHz | at least 40 dB | not built | | model, pending |
+| gain: conversion gain, RF pins to summing outputs | at least 25 dB | 27.4 dB | ss_hot | extracted core |
+| nf: DSB noise figure at 4 MHz | at most 9 dB | 5.73 dB | ss_hot | estimate from .noise, extracted core |
+| blocker: desensitisation | at most 1 dB | 0.08 dB | ss_cold | extracted core |
+| power, with the LO drivers | at most 44 mW | 35.6 mW | tt | extracted core |
+| agreement: model against transistors | at most 1 dB | not built | | model, pending |
+| s11 (stretch), 0.5, 1 and 1.5 GHz | at most -10 dB | -8.2 dB, missed | ss_hot, 1.5 GHz | extracted core |
+| nf_typ (stretch) | at most 7 dB | 5.62 dB | tt | estimate from .noise, extracted core |
+| pm_bb1_dm | at least 45 deg | 79.8 deg | ff_cold | extracted core |
+| pm_bb1_cm | at least 45 deg | 76.4 deg | ff_cold | extracted core |
+| pm_sum_dm | at least 45 deg | 59.4 deg | ff_cold | extracted core |
+| pm_sum_cm | at least 45 deg | 72.9 deg | ff_cold | extracted core |
+| pm_lna_cm | at least 45 deg | 61.3 deg | ff_cold | extracted core |
+| gm_lna: Ca/Cb loop gain margin | at least 6 dB | 21.9 dB | ff_cold | extracted core |
+| startup: CM error 2 us after a 1 us ramp | at most 20 mV | 6.5 mV | ss_cold | extracted core |
+| startup_iref_late (own row) | at most 20 mV | 6.5 mV | ss_cold | extracted core |
+| startup_outputs_high (own row) | at most 20 mV | 6.5 mV | ss_cold | extracted core |
+| phase_map (own row): departure from the plan's phase map | at most 0.1 path | 0.004 | ss_cold | extracted core |
+| lodrv_turnoff (own row): switch turn-off sigma, 1.5 GHz | at most 0.3 ps | 0.256 ps | ss_cold, sample 1 | schematic driver, extracted LO line load |
+| lodrv_gap (own row): gap to the next phase less four sigma, 1.5 GHz | at least 0 ps | 2.30 ps | ff_cold, sample 2 | schematic driver, extracted LO line load |
+| gm_a (`signoff/core.toml`): core into BB1 A, lo1p high | at least 10.1 mS | 16.9 mS | ss_hot | extracted core |
 
-Other figures of the same runs: gain 29.8 dB at tt (27.6 to 31.7 dB over the corners),
-first-stage HR3 (at the BB1 outputs) 41 to 49 dB, output phase error at most 0.73 degrees,
-and the noise factor at tt split as source 1.03, LNA common-source inverters 1.65,
-common-gate devices 0.27, DC returns 0.16, switches 0.05 and baseband stages 0.42.
+The two samples of row hr3 at each corner are samples, not a margin: they land near the
+middle of the mismatch population, which row hr3_model will judge once the model exists.
+The nominal HR3 varies from 53 to 117 dB over the corners with the same circuit. At tt a
+gear run of the same deck reads 103.1 dB, so at that level the figure shows the
+trapezoidal integration, not the circuit (see CPU time).
 
-The planted fault `tests/faults/mixer_wrong_phase.patch` moves mixer mx_b1 onto the third
-LO phase pair, and the run fails row function_tt with it, as it must. The open items are
-listed in `signoff/pending`, which `make test` prints.
+Other figures of the same runs: gain 29.7 dB at tt (27.4 to 31.6 dB over the corners),
+first-stage HR3 (at the BB1 outputs) 33 to 46 dB, output phase error at most 0.75 degrees,
+supply power 43.5 mW at ff_cold, s11 of -13.6, -11.2 and -9.1 dB at 0.5, 1 and 1.5 GHz at
+tt, and the noise factor at tt split as source 1.03, LNA common-source inverters 1.65,
+common-gate devices 0.27, DC returns 0.16, switches 0.08 and baseband stages 0.43. The core
+alone (`signoff/core.toml`) passes DRC and LVS and reads gm_a of 16.9 to 24.0 mS.
 
-The LO drivers (`signoff sim signoff/quosix.toml lodrv --corner ss_cold --samples 2`,
-50 copies at 1.5 GHz) reach the full rail (1.16 V at ss_cold), stay above 0.9 V for 74 ps
-of the 111 ps slot at ss_cold (69 ps at ss_hot), leave a gap of 3.2 ps or more between
-adjacent phases, and draw 1.6 to 2.1 mA each at 1.5 GHz. Their phase skew sigma is 0.55 to
-0.59 ps at ss_cold, over the plan's 0.25 ps budget (see `doc/failures.rst`).
+Two planted faults are caught in the same run. `tests/faults/mixer_wrong_phase.patch` moves
+mixer mx_b1 onto the third LO phase pair in the schematic and the drawn core alike, and row
+phase_map fails with it. `tests/faults/core_wrong_phase_gate.patch` straps one switch gate
+of mixer b1 to the neighbouring phase's LO line in the layout alone, and LVS fails on the
+core. The open items are listed in `signoff/pending`, which `make test` prints.
+
+The LO drivers (row commands, `signoff sim signoff/quosix.toml lodrv --corner ss_cold
+--samples 2`) reach the full rail, stay above 0.9 V for 72 ps of the 111 ps slot at
+ss_cold, and keep the turn-off sigma per mixer path at 0.24 to 0.26 ps there, against the
+plan's budget of 0.3 ps. The first-cut driver read 0.78 ps in the same bench. At the
+crossed corners (`doc/corners.rst`) the turn-off sigma is at most 0.29 ps and the
+four-sigma gap at least 0.9 ps.
 
 ## Commands
 
@@ -156,26 +172,45 @@ from .noise and is labelled as one.
 
 ## CPU time
 
-One whole-receiver transient (200 ns: 100 ns of settling and one 10 MHz period) was timed
-by running the receive bench's deck, as `signoff run` wrote it, under `/usr/bin/time`
-(nominal devices, two transients per run, one thread):
+A whole `make test` took 49 minutes on 8 cores (348 CPU minutes) in the run that gave the
+Results: 1 minute for the core's layout, extraction and `signoff/core.toml`, and the rest for
+`signoff/quosix.toml`, whose planted-fault rerun took 35 s. The plan aims at 30
+minutes and bounds the run at 60. The receive and blocker benches (16 runs of two
+whole-receiver transients each) set it: with eight running together, one run took 17 to 18
+minutes of wall time, so they fill two waves of about 18 minutes, and s11, stability,
+noise, start-up, LO driver and phase-map runs fill the rest.
 
-| Case | CPU seconds per run | per transient |
-|---|---|---|
-| tt, fLO = 1 GHz | 583 | 291 |
-| ss_cold, fLO = 1.5 GHz | 697 | 349 |
+One whole-receiver transient (200 ns: 100 ns of settling and one 10 MHz period, nominal
+devices, one thread) was timed under `/usr/bin/time` with other simulations on the machine:
 
-The plan's cap of 4 CPU minutes (240 s) per transient is exceeded by 21% at tt and by 45%
-at ss_cold with fLO = 1.5 GHz. In a profile of an earlier cut of the receiver (gear
-integration, reltol of 1e-4), device evaluation was 87% of the time. A whole
-`signoff run` took 43 to 47 minutes on 8 cores (34 to 37 for the rows, 9 for the planted
-fault). `make cputime` repeats the measurement through the sign-off tool. At ss_cold and
-1.5 GHz the same run gave a gain of 28.8 dB and a nominal HR3 of 98 dB.
+| Case | Core | CPU seconds per run | per transient |
+|---|---|---|---|
+| tt, fLO = 1 GHz | schematic, first cut | 583 | 291 |
+| ss_cold, fLO = 1.5 GHz | schematic, first cut | 697 | 349 |
+| tt, fLO = 1 GHz | extracted | 962 | 481 |
+| tt, fLO = 1.5 GHz | extracted | 899 | 450 |
+
+The plan's cap of 4 CPU minutes (240 s) per transient is exceeded. On the first 30 ns of
+the same deck at tt, the extracted core took 150 CPU seconds against 115 s for the
+schematic core, with the matrix factorisation at 30 s against 12 s because of the
+extraction's 948 wiring capacitors. The LO driver's stripe groups cost nothing
+measurable there (116 s with the first-cut driver). Device evaluation is still most of the
+time. `make cputime` repeats the measurement through the sign-off tool.
+
+A shorter settling time was tried on four receive runs of the first pass at the crossed
+corners (schematic core), by taking the DFT window of the same 200 ns runs earlier. With 70 ns of settling the gain stays within
+0.02 dB of the 100 ns figure, but the nominal HR3, at 69 to 104 dB, moves by up to 16 dB,
+which is over the 0.5 dB that such a change must hold, so the receive runs keep 200 ns.
 
 The transients use trapezoidal integration with reltol of 1e-3. On an earlier cut of the
 receiver at tt, the six gains of such a run agreed with a gear run at reltol of 1e-4
-within 0.001 dB. The nominal HR3 reads 80 dB or more at every corner, far above what is
-judged.
+within 0.001 dB. The nominal HR3 is not as robust: with the present receiver the receive
+run at tt reads 53.2 dB, while the same deck with gear integration (reltol of 1e-3, run by
+hand on a copy of the run's deck) reads 103.1 dB with the same gain (29.682 dB). At that
+level the trapezoidal figure is a floor set by the integration, not by the circuit. It is
+pessimistic for the rows, but the two hr3 samples at tt (51 dB) may be read through it.
+Gear takes about half as long again, which would put `make test` over its bound, so the
+item stands in `signoff/pending`.
 
 ## Packages
 
