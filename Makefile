@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff cputime clean
+.PHONY: all test pytest signoff cputime datasheet modelcheck clean
 
 # the receiver at tt, nominal devices
 all:
@@ -64,6 +64,27 @@ build/extracted/quosix_core.sim.spice: build/extracted/quosix_core.spice quosix/
 .PHONY: corners
 corners:
 	signoff run benches/crossed.toml
+
+# The model against the transistors at ss_cold and 1.5 GHz: the receiver as it is, with the
+# lo2p pulse made 5 ps longer (its turn-off moved alone), and started 5 ps later (its turn-on
+# moved alone). Three runs of two whole-receiver transients each (gear) go in parallel.
+# Outside CI; see doc/model.rst.
+MODELCHECK := none:moved_off=0 off:moved_off=5e-12 on:moved_on=5e-12
+modelcheck: extract
+	mkdir -p build/modelcheck
+	@status=0; pids=""; \
+	for case in $(MODELCHECK); do \
+	  name=$${case%%:*}; at=$${case#*:}; \
+	  signoff sim signoff/quosix.toml edges --corner ss_cold --at flo=1.5e9 --at $$at \
+	    --out build/modelcheck/$$name > build/modelcheck/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for case in $(MODELCHECK); do name=$${case%%:*}; echo "== $$name"; cat build/modelcheck/$$name.log; done; \
+	exit $$status
+
+# The datasheet's plots and row tables in doc/, from the runs that make test left in build/signoff
+datasheet: doc/layout.png
+	$(PYTHON) -m quosix.datasheet build/signoff doc
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ QUOSIX LO driver switch timing, 50 copies at fLO = 1.5 GHz
 .csparam flo={flo}
 .csparam tstart={tstart}
 .csparam vchannel={vchannel}
+.csparam tedge={tedge}
 .option method=gear reltol=1e-4
 
 * one phase: 50 ohm source, driver, four switches and the gate wire
@@ -156,6 +157,18 @@ while k < copies
   let k = k + 1
 end
 meas tran supply avg i(vsupply) from=$&from to=$&from+$&period
+
+* every switch's instants from the 50% points of its LO pulse, for the receiver model
+let rise_mid = tstart + period + tedge/2
+let fall_mid = rise_mid + period/6
+echo "" > lodrv_edges.txt
+let k = 0
+while k < 4*copies
+  let t_on = switch_on[k] - rise_mid
+  let t_off = switch_off[k] - fall_mid
+  echo "$&k $&t_on $&t_off" >> lodrv_edges.txt
+  let k = k + 1
+end
 
 * paths
 * A mixer path is the pair of switches of one quad on one gate net (xp1 with xp2, xn1 with

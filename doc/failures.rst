@@ -216,3 +216,30 @@ are met through it, and the floor can only lower the figures.
 Not fixed: gear takes about half as long again per run, which would put the whole run over
 its bound of 60 minutes. It stands in the pending list.
 
+
+Model gain over the transistors' by 1.3 dB
+------------------------------------------
+The first agreement run (tt, fLO = 1 GHz) read a model gain of 30.97 dB against 29.69 dB
+from the transistor receiver, over the row's 1 dB. The model took each path's current from
+a static AC run with one phase held high, where the BB1 input meets the LNA current with its
+RF impedance only. In the running receiver the switches move the BB1 input voltage at the
+10 MHz offset (96 ohm of input impedance at tt) back up to fLO on every LNA node, so each
+LNA's current meets about (0.46 + 0.26j) times that impedance more, and the LNA node keeps
+more of it.
+Fix: the core bench runs the first phase once more with 20 ohm in series with each BB1 input
+pin, which gives the impedance around each LNA's output loop, the baseband bench measures
+BB1's input impedance at 10 MHz, and the model divides the fLO current with the translated
+impedance in the loop (``doc/model.rst``). The same run then reads 30.16 dB, 0.48 dB over
+the transistors.
+
+Model bench of hours: nodesets in a deck of many cores
+------------------------------------------------------
+The core bench with 20 extracted cores in one deck took about a minute per AC analysis. Each
+analysis finds its operating point again, and without a start it takes about 400 iterations
+of gmin stepping; started from the first run's node voltages (.nodeset) it takes six, but
+ngspice then spent 8.5 s per iteration loading the matrix against 7 ms for a deck of four
+cores: the time per iteration grows with the square of the number of nodesets.
+Fix: the core and baseband decks run in batches of five copies, each from its own first
+operating point and with a seed of its own (the header's seed times 1000 plus the batch
+number and one), so that the batches do not draw alike. A model run takes about 4.5 minutes
+at ss_cold.

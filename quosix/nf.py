@@ -23,6 +23,7 @@ import re
 import sys
 
 from quosix import bench, netlist
+from quosix.model import ideal_coefficient as fourier
 from quosix.bench import BenchError
 from quosix.netlist import NetlistError
 
@@ -32,13 +33,6 @@ OFFSET = 4e6
 
 class NoiseError(Exception):
     pass
-
-
-def fourier(k):
-    """Fundamental-normalised coefficient of the one-third-duty effective LO at harmonic k."""
-    if k % 2 == 0:
-        return 0.0
-    return 4 / (k * math.pi) * math.sin(k * math.pi / 3)
 
 
 def sensed_netlist(text):

@@ -6,16 +6,6 @@ import pytest
 from quosix import nf
 
 
-def test_fourier_of_one_third_duty_lo():
-    assert nf.fourier(1) == pytest.approx(4 / math.pi * math.sin(math.pi / 3))
-    # half the fundamental is the first stage's 0.551
-    assert nf.fourier(1) / 2 == pytest.approx(0.5513, abs=1e-4)
-    assert nf.fourier(3) == pytest.approx(0.0, abs=1e-15)
-    assert nf.fourier(2) == 0.0
-    for k in (5, 7, 11, 13):
-        assert abs(nf.fourier(k) / nf.fourier(1)) == pytest.approx(1 / k)
-
-
 def write(path, text):
     with open(path, "w") as handle:
         handle.write(text)

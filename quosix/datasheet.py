@@ -1,0 +1,202 @@
+"""Datasheet plots and row table from a sign-off run (make datasheet).
+
+Reads the run folders that `signoff run signoff/quosix.toml` left under build/signoff/quosix
+(and build/signoff/core for the core's own row) and writes into doc/:
+- hr3_model.png: HR3 against fLO from the model at each corner (1st percentile, median),
+  with the transistor receiver's fixed-seed samples and nominal runs at 1 GHz marked;
+- gain.png: conversion gain against fLO, model (nominal blocks) and transistors, at tt;
+- nf.png: the noise factor's parts at each corner (estimate);
+- datasheet_rows.rst: every row with its limit, worst figure, where, source and command.
+"""
+
+import csv
+import os
+import re
+import sys
+import tomllib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ss_hot": "tab:red", "ff_cold": "tab:green"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_printed(path):
+    """`name = value` lines of a command's log (lines starting with # are notes)."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no such file (run make test first)")
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"^(\w+) = (\S+)$", line.strip())
+            if match:
+                figures[match[1]] = float(match[2])
+    if not figures:
+        raise DatasheetError(f"{path}: no figures")
+    return figures
+
+
+def read_curves(path):
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no such file (run make test first)")
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise DatasheetError(f"{path}: empty")
+    return {key: [float(row[key]) for row in rows] for key in rows[0]}
+
+
+def read_values(path):
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no such file (run make test first)")
+    with open(path) as handle:
+        return list(csv.DictReader(handle))
+
+
+def run_folder(spec, bench, corner, suffix=""):
+    folder = os.path.join(spec, bench, corner + suffix)
+    if not os.path.isdir(folder):
+        raise DatasheetError(f"{folder}: no such run folder")
+    return folder
+
+
+def plot_hr3(spec, values, path):
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=90)
+    for corner in CORNERS:
+        curves = read_curves(os.path.join(run_folder(spec, "model", corner), "model_curves.csv"))
+        axes.plot(curves["flo_ghz"], curves["hr3_p1_db"], "-", color=COLOURS[corner],
+                  label=f"{corner}, 1st percentile")
+        axes.plot(curves["flo_ghz"], curves["hr3_median_db"], "--", color=COLOURS[corner], linewidth=0.8)
+    samples = [row for row in values if row["row"] == "hr3"]
+    axes.plot([1.0] * len(samples), [float(row["value"]) for row in samples], "kx",
+              label="transistors, fixed-seed samples, 1 GHz")
+    axes.axhline(40, color="k", linewidth=0.8)
+    axes.set_xlabel("fLO (GHz)")
+    axes.set_ylabel("HR3 (dB)")
+    axes.set_title("HR3 of the worst output: model, 1,000 samples (dashed: median)", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_gain(spec, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=90)
+    curves = read_curves(os.path.join(run_folder(spec, "model", "tt"), "model_curves.csv"))
+    axes.plot(curves["flo_ghz"], curves["gain_nominal_db"], "-", label="model, blocks of the tt model run")
+    points = []
+    for flo in (0.5e9, 1e9, 1.5e9):
+        figures = read_printed(os.path.join(run_folder(spec, "agreement", "tt", f"_flo_{flo:.1f}"), "command.log"))
+        points.append((flo / 1e9, min(figures[f"gain_{o}_transistor_db"] for o in ("out1", "out2", "out3")),
+                       min(figures[f"gain_{o}_model_db"] for o in ("out1", "out2", "out3"))))
+    axes.plot([p[0] for p in points], [p[1] for p in points], "ko", label="transistor receiver (agreement runs)")
+    axes.plot([p[0] for p in points], [p[2] for p in points], "k+", label="model, nominal blocks (agreement runs)")
+    axes.axhline(25, color="k", linewidth=0.8)
+    axes.set_xlabel("fLO (GHz)")
+    axes.set_ylabel("conversion gain (dB)")
+    axes.set_title("Conversion gain of the worst output at tt", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+NF_PARTS = ("source", "lna_return", "lna_cg", "lna_cs", "lna_other", "switches", "other", "baseband")
+
+
+def plot_nf(spec, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=90)
+    width = 0.8 / len(CORNERS)
+    for index, corner in enumerate(CORNERS):
+        figures = read_printed(os.path.join(run_folder(spec, "nf", corner), "command.log"))
+        parts = [figures.get(f"nf_{name}_factor", 0.0) for name in NF_PARTS]
+        axes.bar([k + index * width for k in range(len(NF_PARTS))], parts, width, color=COLOURS[corner],
+                 label=f"{corner}: NF {figures['nf_est_db']:.2f} dB")
+    axes.set_xticks([k + 0.4 - width / 2 for k in range(len(NF_PARTS))])
+    axes.set_xticklabels([name.replace("_", " ") for name in NF_PARTS], fontsize=7)
+    axes.set_ylabel("part of the noise factor")
+    axes.set_title("Noise factor by part, DSB at 4 MHz (estimate: .noise, static LO, folded)", fontsize=9)
+    axes.grid(True, axis="y", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def load_rows(config):
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    rows = []
+    if "include" in data:
+        rows += load_rows(data["include"])
+    return rows + data.get("spec", [])
+
+
+SOURCES = {
+    "model": "model, on blocks of extracted core and schematic driver, BB1 and SUM",
+    "lodrv": "schematic driver, extracted LO line as load",
+    "core": "extracted core alone",
+}
+
+
+def row_table(values, rows, config, path):
+    lines = [".. Generated by `make datasheet` (quosix/datasheet.py) from the tables of the last",
+             "   sign-off run under build/signoff/; do not edit by hand.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - Worst",
+             "     - Where", "     - Source", "     - Command"]
+    for row in rows:
+        found = [entry for entry in values if entry["row"] == row["name"]]
+        bench = row["figure"].split(".")[0]
+        if "min" in row:
+            limit, pick = f"at least {row['min']:g}", min
+        else:
+            limit, pick = f"at most {row['max']:g}", max
+        unit = row.get("unit", "")
+        if found:
+            worst = pick(found, key=lambda entry: float(entry["value"]))
+            figure, where = f"{float(worst['value']):.4g} {unit}", worst["where"]
+            corner = where.split()[0].split(",")[0]
+            command = f"``signoff sim {config} {bench} --corner {corner}``"
+        else:
+            figure, where, command = "not measured", "", f"``signoff run {config}``"
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        lines += [f"   * - {name}: {row.get('about', '')}", f"     - {limit} {unit}", f"     - {figure}",
+                  f"     - {where}", f"     - {SOURCES.get(bench, 'extracted core, schematic other blocks')}",
+                  f"     - {command}"]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m quosix.datasheet BUILD_SIGNOFF DOC", file=sys.stderr)
+        return 2
+    build, doc = argv[1], argv[2]
+    try:
+        spec = os.path.join(build, "quosix", "spec")
+        values = read_values(os.path.join(spec, "values.csv"))
+        plot_hr3(spec, values, os.path.join(doc, "hr3_model.png"))
+        plot_gain(spec, os.path.join(doc, "gain.png"))
+        plot_nf(spec, os.path.join(doc, "nf.png"))
+        rows = load_rows("signoff/quosix.toml")
+        core_values = read_values(os.path.join(build, "core", "spec", "values.csv"))
+        row_table(values, rows, "signoff/quosix.toml", os.path.join(doc, "datasheet_rows.rst"))
+        row_table(core_values, load_rows("signoff/core.toml"), "signoff/core.toml",
+                  os.path.join(doc, "datasheet_core_rows.rst"))
+    except (DatasheetError, OSError, KeyError, ValueError) as error:
+        print(f"datasheet error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
