@@ -24,8 +24,9 @@ it. Commands are run from the project root.
      - Skew budget, now set on the edge that counts (case 11): turn-off sigma of at most
        0.3 ps per phase at ss_cold and 1.5 GHz, short driver chains. The drivers reach
        0.24 to 0.26 ps.
-     - Row lodrv_turnoff (50 driver copies, two seeds), and rows hr3 (two samples at every
-       corner) and hr3_model
+     - Row lodrv_turnoff (50 driver copies, two seeds), rows hr3 (two samples at every
+       corner) and hr3_model (the model's 1st percentile of 1,000 drawn receivers at every
+       corner, 45.1 to 48.5 dB, worst at 1.5 GHz)
    * - 2
      - The stability deck at DC sees the LO idle. With the LO running, each LNA output is
        switched into a BB1 input, which moves the LNA CMFB pole, and the Ca/Cb loop is worst
@@ -41,8 +42,10 @@ it. Commands are run from the project root.
        the next path.
      - hr3_model and agreement unreliable
      - The model's conduction windows follow the charge on the LNA node (see case 9 for the
-       edge that bounds them). The model is not built yet.
-     - Pending: model, rows hr3_model and agreement
+       edge that bounds them), and its gain takes the BB1 input impedance that the switches
+       move up to fLO (``doc/model.rst``).
+     - Rows hr3_model and agreement (0.18 to 0.67 dB at 0.5, 1 and 1.5 GHz at tt),
+       ``make modelcheck``
    * - 4
      - With the RF pins at 0.15 V, the DC return allowed by the LNA current was 40 ohm per
        pin, which adds 1.23 to the noise factor.
@@ -87,8 +90,8 @@ it. Commands are run from the project root.
      - hr3_model could pass a failing design
      - Rule for the model: each window runs from the previous path's turn-off to its own
        turn-off wherever a gap exists, and the model is checked against transistors with
-       each edge moved alone, at ss_cold and 1.5 GHz (``doc/model.rst``). Not built yet.
-     - Pending: model
+       each edge moved alone, at ss_cold and 1.5 GHz (``doc/model.rst``).
+     - ``make modelcheck`` (the ``edges`` bench), results in ``doc/model.rst``
    * - 10
      - The BB1 and SUM inputs take their common mode from their own outputs. If vdd comes
        up before iref, the second-stage PMOS loads pull the outputs up, the inputs follow,
@@ -118,8 +121,11 @@ it. Commands are run from the project root.
        of the time.
      - 49.9 dB read as margin
      - The README quotes the figures of row hr3 as samples. The population is judged by row
-       hr3_model, which waits for the model.
-     - Pending: hr3_model
+       hr3_model: with the driver's 0.26 ps turn-off sigma the 1st percentile is 45.4 dB at
+       ss_cold and 1.5 GHz, while the median there is 52.9 dB.
+     - Row hr3_model, and the fault ``tests/faults/lodrv_one_instance.patch`` (the driver's
+       first-stage PMOS as one instance with m, turn-off sigma 0.63 ps at tt), which the row
+       catches
    * - 13
      - At 3fLO the LNA output node splits the current against each switch path, so a route
        3 ohm longer to one mixer is a 3 to 4% error of that path's third harmonic, which no
@@ -145,8 +151,8 @@ it. Commands are run from the project root.
        turn-on, and a check with a whole phase delayed cannot tell the two rules apart.
      - hr3_model could pass a failing design
      - Same as case 9: windows end at the path's own turn-off, and the model is checked with
-       one turn-off and one turn-on moved alone. Not built yet.
-     - Pending: model
+       one turn-off and one turn-on moved alone.
+     - ``make modelcheck``, results in ``doc/model.rst``
    * - 16
      - Adjacent LO lines switch in opposite directions a few ps apart, so unshielded
        neighbours couple into each other's edges.

@@ -57,6 +57,63 @@ worst of the three outputs at each LO frequency. Row hr3_model reads the 1st per
 the worst frequency. The bench also writes ``model_curves.csv`` (1st percentile, median and
 nominal HR3 and gain at each frequency) and ``model_blocks.npz`` in its run folder.
 
+Figures
+-------
+From ``make test`` (``.ci/run`` in a fresh clone of commit 5d0bd69), model bench at each
+corner; HR3 of the worst output, at the worst LO frequency, which is 1.5 GHz at every
+corner. The 95% bounds of the 1st percentile come from the binomial law of the number of
+samples under it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - HR3, 1st percentile (95% bounds)
+     - HR3, median
+     - First-stage HR3, 1st percentile
+     - Turn-off / turn-on sigma
+     - Mean gap
+     - LNA pair gain sigma at 3fLO
+     - Path gain sigma at 3fLO
+   * - tt
+     - 46.8 dB (45.6 to 47.3)
+     - 54.6 dB
+     - 25.3 dB
+     - 0.26 / 0.30 ps
+     - 6.1 ps
+     - 3.5%
+     - 0.10%
+   * - ss_cold
+     - 45.4 dB (44.7 to 46.3)
+     - 52.9 dB
+     - 25.9 dB
+     - 0.26 / 0.36 ps
+     - 23.3 ps
+     - 3.3%
+     - 0.32%
+   * - ss_hot
+     - 45.1 dB (44.4 to 45.8)
+     - 52.9 dB
+     - 26.5 dB
+     - 0.28 / 0.37 ps
+     - 19.5 ps
+     - 2.9%
+     - 0.24%
+   * - ff_cold
+     - 48.5 dB (47.5 to 49.1)
+     - 56.6 dB
+     - 24.5 dB
+     - 0.22 / 0.23 ps
+     - 3.8 ps
+     - 4.0%
+     - 0.04%
+
+The nominal receiver of each corner (every block at its copies' mean) reads 65 to 77 dB:
+the means of 20 cores keep their own sampling error as well as the layout's systematic
+differences between paths. The LNA pair's gain mismatch of 3 to 4% leaves the first stage
+at 24 to 27 dB, and the summing stage cancels it, as the plan has it; the LO drivers' skew
+sets the figure. BB1's transimpedance and the SUM weights spread by 0.14 to 0.28%.
+
 The BB1 input seen from the LNAs
 --------------------------------
 The first agreement run (tt, 1 GHz) read a model gain 1.29 dB over the transistors'
@@ -72,7 +129,61 @@ windows vanishes, so the third harmonic meets no such impedance. With it the mod
 
 Checks against the transistors
 ------------------------------
-RESULTS
+``make modelcheck`` runs the ``edges`` bench three times at ss_cold and fLO = 1.5 GHz: the
+receiver as it is, with the lo2p pulse 5 ps longer (its turn-off moved alone), and with the
+lo2p pulse started 5 ps later with the same end (its turn-on moved alone). Each run is the
+receive bench's two transients (tones at fLO + 10 MHz and 3 fLO + 10 MHz, -40 dBm) on the
+extracted core, with gear integration, since the receive bench's trapezoidal integration
+sets a floor near 53 dB of HR3 at tt. The model takes the blocks' nominal figures at ss_cold
+(one core, one baseband copy, the LO driver bench's instants) and the same 5 ps on both
+switch instants of lo2p's driver; it also prints its figure under the set-aside rule
+(each window from its own turn-on). The mean gap between phases at ss_cold is 23.3 ps, so
+the switches never overlap here. Figures from the runs of ``make modelcheck`` on the
+commit that added the model (HR3 in dB; model with the BB1 input impedance in the loop):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Output
+     - Transistors
+     - Model (handover rule)
+     - Model (turn-on rule)
+   * - as drawn
+     - out1, out2, out3
+     - 77.9, 79.4, 80.5
+     - 151.5, 148.8, 159.8
+     - the same
+   * - turn-off 5 ps later
+     - out1, out2, out3
+     - 38.9, 39.1, 66.8
+     - 36.5, 42.6, 42.4
+     - 151.5, 148.8, 159.8
+   * - turn-on 5 ps later
+     - out1, out2, out3
+     - 52.8, 51.0, 64.4
+     - 151.5, 148.8, 159.8
+     - 42.6, 42.4, 36.5
+
+The check fails. With the turn-off moved, the worst output reads 38.9 dB on the transistors
+and 36.5 dB in the model: 2.4 dB apart against the 1 dB asked, the model on the pessimistic
+side. With the turn-on moved, the transistors read 51.0 dB, where the handover rule sees no
+effect and the turn-on rule 36.5 dB: the circuit follows the handover rule, but a turn-on
+moved by 5 ps acts as a boundary moved by about 1 ps (one boundary 1 ps late gives about
+50 dB here). In both cases out3 = (VB + VC)/2 keeps its rejection on the transistors, so the
+error sits in stage A, and neither rule puts it there: the handover rule moves the charge
+of LNA 1 from C to B and that of LNA 2 from B to A at the same instant, which leaves out3
+half of it. A leak of the waiting charge through the LNA output conductance was worked
+through by hand and would move the lo1p/lo2p boundary, which shows most on out3; it does
+not explain it either. The cause is not found, and the item stands in ``signoff/pending``
+with these figures.
+
+What it means for row hr3_model, as an estimate from these two runs only: the transistors
+show 0.76 of the model's error for a moved turn-off (2.4 dB) and about 0.2 ps of boundary
+per ps of moved turn-on, which the model leaves out. With the turn-off sigma of 0.26 ps and
+the turn-on sigma of 0.30 ps at ss_cold, the two added in power come to about 0.21 ps of
+boundary sigma against the model's 0.26 ps, so the model's figure would stay on the safe
+side. One phase and one corner were run; this is not shown at the other corners.
 
 Tests
 -----

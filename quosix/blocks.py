@@ -21,8 +21,9 @@ import re
 
 import numpy as np
 
-from quosix import bench
+from quosix import bench, measure
 from quosix.bench import BenchError
+from quosix.measure import MeasureError
 from quosix.model import PATH_MAP
 
 ROOT = bench.ROOT
@@ -81,29 +82,15 @@ def mismatch_header(header, folder, name="header_mismatch.spice", batch=None):
 
 def read_complex(path):
     """Read an ngspice wrdata file of complex vectors: the scale, then re and im of each."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: no such file")
-    with open(path) as handle:
-        rows = [line.split() for line in handle if line.strip()]
-    if len(rows) < 2:
-        raise BenchError(f"{path}: empty")
-    names = rows[0]
-    if len(names) < 3 or len(names) % 2 != 1:
-        raise BenchError(f"{path}: header {names[:4]} is not a scale and complex pairs")
-    pairs = names[1:]
-    if any(pairs[2 * i] != pairs[2 * i + 1] for i in range(len(pairs) // 2)):
-        raise BenchError(f"{path}: columns do not come in re/im pairs")
     try:
-        data = np.array([[float(word) for word in row] for row in rows[1:]])
-    except ValueError:
-        raise BenchError(f"{path}: a value is not a number") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise BenchError(f"{path}: rows differ in length from the header")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: a value is not finite")
-    scale = data[:, 0]
+        names, data = measure.read_columns(path, least_rows=1)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    pairs = names[1:]
+    if len(names) < 3 or len(pairs) % 2 or any(pairs[2 * i] != pairs[2 * i + 1] for i in range(len(pairs) // 2)):
+        raise BenchError(f"{path}: columns do not come in re/im pairs after the scale")
     values = {pairs[2 * i]: data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i] for i in range(len(pairs) // 2)}
-    return scale, values
+    return data[:, 0], values
 
 
 # operating point

@@ -11,11 +11,13 @@ Reads the run folders that `signoff run signoff/quosix.toml` left under build/si
 
 import csv
 import os
-import re
 import sys
 import tomllib
 
 import matplotlib
+
+from quosix import measure
+from quosix.measure import MeasureError
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -32,15 +34,10 @@ def read_printed(path):
     """`name = value` lines of a command's log (lines starting with # are notes)."""
     if not os.path.isfile(path):
         raise DatasheetError(f"{path}: no such file (run make test first)")
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(r"^(\w+) = (\S+)$", line.strip())
-            if match:
-                figures[match[1]] = float(match[2])
-    if not figures:
-        raise DatasheetError(f"{path}: no figures")
-    return figures
+    try:
+        return measure.read_params(path)
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_curves(path):
@@ -67,6 +64,17 @@ def run_folder(spec, bench, corner, suffix=""):
     return folder
 
 
+def finish(figure, axes, path, ylabel, title, xlabel="fLO (GHz)", grid="both"):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, axis=grid, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def plot_hr3(spec, values, path):
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=90)
     for corner in CORNERS:
@@ -78,14 +86,7 @@ def plot_hr3(spec, values, path):
     axes.plot([1.0] * len(samples), [float(row["value"]) for row in samples], "kx",
               label="transistors, fixed-seed samples, 1 GHz")
     axes.axhline(40, color="k", linewidth=0.8)
-    axes.set_xlabel("fLO (GHz)")
-    axes.set_ylabel("HR3 (dB)")
-    axes.set_title("HR3 of the worst output: model, 1,000 samples (dashed: median)", fontsize=9)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, axes, path, "HR3 (dB)", "HR3 of the worst output: model, 1,000 samples (dashed: median)")
 
 
 def plot_gain(spec, path):
@@ -100,14 +101,7 @@ def plot_gain(spec, path):
     axes.plot([p[0] for p in points], [p[1] for p in points], "ko", label="transistor receiver (agreement runs)")
     axes.plot([p[0] for p in points], [p[2] for p in points], "k+", label="model, nominal blocks (agreement runs)")
     axes.axhline(25, color="k", linewidth=0.8)
-    axes.set_xlabel("fLO (GHz)")
-    axes.set_ylabel("conversion gain (dB)")
-    axes.set_title("Conversion gain of the worst output at tt", fontsize=9)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, axes, path, "conversion gain (dB)", "Conversion gain of the worst output at tt")
 
 
 NF_PARTS = ("source", "lna_return", "lna_cg", "lna_cs", "lna_other", "switches", "other", "baseband")
@@ -123,13 +117,8 @@ def plot_nf(spec, path):
                  label=f"{corner}: NF {figures['nf_est_db']:.2f} dB")
     axes.set_xticks([k + 0.4 - width / 2 for k in range(len(NF_PARTS))])
     axes.set_xticklabels([name.replace("_", " ") for name in NF_PARTS], fontsize=7)
-    axes.set_ylabel("part of the noise factor")
-    axes.set_title("Noise factor by part, DSB at 4 MHz (estimate: .noise, static LO, folded)", fontsize=9)
-    axes.grid(True, axis="y", linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, axes, path, "part of the noise factor",
+           "Noise factor by part, DSB at 4 MHz (estimate: .noise, static LO, folded)", xlabel="", grid="y")
 
 
 def load_rows(config):
@@ -165,7 +154,9 @@ def row_table(values, rows, config, path):
             worst = pick(found, key=lambda entry: float(entry["value"]))
             figure, where = f"{float(worst['value']):.4g} {unit}", worst["where"]
             corner = where.split()[0].split(",")[0]
-            command = f"``signoff sim {config} {bench} --corner {corner}``"
+            options = f" --samples {row['samples']}" if "samples" in row else ""
+            options += "".join(f" --at {word}" for word in where.split()[1:] if "=" in word)
+            command = f"``signoff sim {config} {bench} --corner {corner}{options}``"
         else:
             figure, where, command = "not measured", "", f"``signoff run {config}``"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")

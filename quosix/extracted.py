@@ -44,7 +44,7 @@ def parse_mos(tokens):
 def merge(text):
     """The netlist with the stripes of each transistor merged and whole-net dummies dropped."""
     lines = text.split("\n")
-    groups, order, kept = {}, [], []
+    groups, kept = {}, []
     for line in lines:
         tokens = line.split()
         found = parse_mos(tokens) if tokens and tokens[0][0] in "Xx" else None
@@ -61,7 +61,6 @@ def merge(text):
         key = (model, gate, bulk, channel, fixed)
         if key not in groups:
             groups[key] = {"name": name, "ends": (drain, source), "w": 0.0, "ng": 0.0, "area": {}, "perimeter": {}}
-            order.append(key)
             kept.append(key)
         group = groups[key]
         group["w"] += number(values["w"])
@@ -84,7 +83,7 @@ def merge(text):
                  f"pd={group['perimeter'].get(first, 0.0):.6g}", f"ps={group['perimeter'].get(second, 0.0):.6g}"]
         words += [f"{key}={value}" for key, value in fixed]
         out.append(" ".join(words))
-    if not order:
+    if not groups:
         raise ExtractedError("no MOS device found")
     return "\n".join(out)
 

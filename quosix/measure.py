@@ -13,20 +13,17 @@ class MeasureError(Exception):
 
 # reading wrdata files
 
-def read_wrdata(path):
-    """Read a file written by ngspice `wrdata` with wr_singlescale and wr_vecnames set.
-
-    Returns a dict from column name to a numpy array. The first column is the scale.
-    """
+def read_columns(path, least_rows=2):
+    """The header and the rows (a numpy array) of a file that ngspice `wrdata` wrote with
+    wr_singlescale and wr_vecnames set. Fails on a short file, a row of another length, a
+    word that is not a number, or a value that is not finite."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
+    if len(lines) < least_rows + 1:
         raise MeasureError(f"{path}: empty or too short ({len(lines)} lines)")
     names = lines[0]
-    if len(set(names)) != len(names):
-        raise MeasureError(f"{path}: repeated column names in {names}")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(names):
@@ -38,6 +35,17 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
+    return names, data
+
+
+def read_wrdata(path):
+    """Read a file written by ngspice `wrdata` with wr_singlescale and wr_vecnames set.
+
+    Returns a dict from column name to a numpy array. The first column is the scale.
+    """
+    names, data = read_columns(path)
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names in {names}")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: the scale does not rise")
     return {name: data[:, index] for index, name in enumerate(names)}
@@ -124,13 +132,14 @@ EXPECTED_PHASE = {"out2": 60.0, "out3": 120.0}
 
 
 def read_params(path):
-    """Read `name = value` lines that a deck printed to a file."""
+    """Read `name = value` lines that a deck or a command printed to a file; lines that
+    start with # are notes."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     params = {}
     with open(path) as handle:
         for line in handle:
-            if not line.strip():
+            if not line.strip() or line.startswith("#"):
                 continue
             if "=" not in line:
                 raise MeasureError(f"{path}: unparsed line {line.strip()!r}")

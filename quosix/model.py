@@ -315,6 +315,10 @@ def percentile_figures(population_figures, flo, percent=1.0):
             "gain_median_db": float(np.min(np.median(gain, axis=0)))}, low, median
 
 
+# Noise. ngspice has no periodic noise analysis, so the nf bench (quosix/nf.py) takes .noise
+# with the LO static and folds the noise at the LO harmonics k with (b_k / b_1)^2 of the
+# effective LO; its parts, each referred to the source, add here as noise factors.
+
 def noise_factor(parts):
     """Noise factor of the receiver from its parts, each already a factor referred to the
     source (noise at fLO, and at the LO harmonics k folded in with (b_k / b_1)^2)."""

@@ -24,6 +24,7 @@ import sys
 
 from quosix import bench, netlist
 from quosix.model import ideal_coefficient as fourier
+from quosix.model import noise_figure_db
 from quosix.bench import BenchError
 from quosix.netlist import NetlistError
 
@@ -230,7 +231,7 @@ def estimate(folder, flo, flat=None):
     signal_out = fourier(1) ** 2 / 2 * 3 * impedance ** 2 * source_fund
     factor_front = folded / source_fund
     factor_baseband = baseband_total / signal_out
-    figures = {"nf_est_db": 10 * math.log10(factor_front + factor_baseband),
+    figures = {"nf_est_db": noise_figure_db({"front": factor_front, "baseband": factor_baseband}),
                "nf_front_factor": factor_front, "nf_baseband_factor": factor_baseband,
                "nf_transimpedance_ohm": impedance}
     for label, value in sorted(shares.items()):

@@ -237,3 +237,9 @@ def test_percentile_bounds_hold_the_percentile():
     assert low < np.percentile(values, 1.0) < high
     # the true 1st percentile of a unit normal, -2.326, lies within the bounds
     assert low < -2.326 < high
+
+
+def test_noise_factors_add_and_a_missing_source_fails():
+    assert model.noise_figure_db({"front": 3.2, "baseband": 0.43}) == pytest.approx(10 * math.log10(3.63))
+    with pytest.raises(ModelError, match="below 1"):
+        model.noise_factor({"baseband": 0.43})

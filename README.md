@@ -23,8 +23,9 @@ gain mismatch leaves of the third harmonic in the first stage. The ADC is off-ch
 ## Results
 
 Every figure below comes from one `make test` (`.ci/run` in a fresh clone of commit
-bb52666, with `HOME` empty), which runs `signoff run` on `signoff/core.toml` and on
-`signoff/quosix.toml`. The receiver's rows simulate the drawn core as extracted (C only,
+5d0bd69, with `HOME` empty), which runs `signoff run` on `signoff/core.toml` and on
+`signoff/quosix.toml`; both ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives
+every row with its source and the command that repeats it, and the main curves. The receiver's rows simulate the drawn core as extracted (C only,
 `make extract`) and the other blocks as schematic with estimated wire loads, at the four
 corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
 85 C) and ff_cold (1.32 V, -40 C), with wcs or bcs resistors and capacitors at the slow and
@@ -36,12 +37,12 @@ Rows at fLO = 1 GHz unless stated.
 | function_tt: HR3, nominal devices | at least 40 dB | 53.2 dB | tt | extracted core |
 | function: HR3, nominal devices | at least 40 dB | 53.2 dB | tt (83.1 to 116.6 dB elsewhere) | extracted core |
 | hr3: HR3, two fixed-seed mismatch samples | at least 40 dB | 50.9 dB | tt, sample 2 | extracted core |
-| hr3_model: HR3 at the 1st percentile, 0.5 to 1.5 GHz | at least 40 dB | not built | | model, pending |
+| hr3_model: HR3 at the 1st percentile of 1,000 drawn receivers, 0.5 to 1.5 GHz | at least 40 dB | 45.1 dB (95% bounds 44.4 to 45.8) | ss_hot, 1.5 GHz (45.4 to 48.5 dB elsewhere) | model on block Monte Carlo runs (extracted core) |
 | gain: conversion gain, RF pins to summing outputs | at least 25 dB | 27.4 dB | ss_hot | extracted core |
 | nf: DSB noise figure at 4 MHz | at most 9 dB | 5.73 dB | ss_hot | estimate from .noise, extracted core |
 | blocker: desensitisation | at most 1 dB | 0.08 dB | ss_cold | extracted core |
 | power, with the LO drivers | at most 44 mW | 35.6 mW | tt | extracted core |
-| agreement: model against transistors | at most 1 dB | not built | | model, pending |
+| agreement: model gain against the transistor receiver, 0.5, 1 and 1.5 GHz | at most 1 dB | 0.67 dB | tt, 1.5 GHz (0.18 and 0.48 dB) | model and extracted core |
 | s11 (stretch), 0.5, 1 and 1.5 GHz | at most -10 dB | -8.2 dB, missed | ss_hot, 1.5 GHz | extracted core |
 | nf_typ (stretch) | at most 7 dB | 5.62 dB | tt | estimate from .noise, extracted core |
 | pm_bb1_dm | at least 45 deg | 79.8 deg | ff_cold | extracted core |
@@ -59,7 +60,12 @@ Rows at fLO = 1 GHz unless stated.
 | gm_a (`signoff/core.toml`): core into BB1 A, lo1p high | at least 10.1 mS | 16.9 mS | ss_hot | extracted core |
 
 The two samples of row hr3 at each corner are samples, not a margin: they land near the
-middle of the mismatch population, which row hr3_model will judge once the model exists.
+middle of the mismatch population (the model's median at 1 GHz is 55 to 63 dB), and row
+hr3_model judges the population. Its worst figure is at 1.5 GHz at every corner, set by the
+LO drivers' turn-off skew (0.22 to 0.28 ps); the model's first-stage HR3 at the 1st
+percentile is 24 to 27 dB, from an LNA-pair gain mismatch of 2.9 to 4.0% at 3fLO, which the
+summing stage cancels. The model is 2.4 dB pessimistic against the transistors with one
+turn-off moved by 5 ps, and misses a smaller turn-on effect (`doc/model.rst`, pending).
 The nominal HR3 varies from 53 to 117 dB over the corners with the same circuit. At tt a
 gear run of the same deck reads 103.1 dB, so at that level the figure shows the
 trapezoidal integration, not the circuit (see CPU time).
@@ -71,11 +77,15 @@ tt, and the noise factor at tt split as source 1.03, LNA common-source inverters
 common-gate devices 0.27, DC returns 0.16, switches 0.08 and baseband stages 0.43. The core
 alone (`signoff/core.toml`) passes DRC and LVS and reads gm_a of 16.9 to 24.0 mS.
 
-Two planted faults are caught in the same run. `tests/faults/mixer_wrong_phase.patch` moves
+Three planted faults are caught in the same run. `tests/faults/mixer_wrong_phase.patch` moves
 mixer mx_b1 onto the third LO phase pair in the schematic and the drawn core alike, and row
-phase_map fails with it. `tests/faults/core_wrong_phase_gate.patch` straps one switch gate
-of mixer b1 to the neighbouring phase's LO line in the layout alone, and LVS fails on the
-core. The open items are listed in `signoff/pending`, which `make test` prints.
+phase_map fails with it. `tests/faults/lodrv_one_instance.patch` writes the LO driver's
+first-stage PMOS as one instance with m=8 at L = 0.13 um, so its eight stripe groups share
+one length draw: the turn-off sigma grows to 0.54 to 0.63 ps, and row hr3_model falls to
+39.2 dB at tt and 38.9 dB at ss_hot (40.3 and 40.7 dB at ss_cold and ff_cold).
+`tests/faults/core_wrong_phase_gate.patch` straps one switch gate of mixer b1 to the
+neighbouring phase's LO line in the layout alone, and LVS fails on the core. The open items
+are listed in `signoff/pending`, which `make test` prints.
 
 The LO drivers (row commands, `signoff sim signoff/quosix.toml lodrv --corner ss_cold
 --samples 2`) reach the full rail, stay above 0.9 V for 72 ps of the 111 ps slot at
