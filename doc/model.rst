@@ -62,7 +62,8 @@ Figures
 From ``make test`` (``.ci/run`` in a fresh clone of commit 5d0bd69), model bench at each
 corner; HR3 of the worst output, at the worst LO frequency, which is 1.5 GHz at every
 corner. The 95% bounds of the 1st percentile come from the binomial law of the number of
-samples under it.
+samples under it; they hold the population's sampling only, not that of the sigmas, which
+come from 50 drivers and 20 cores (about 10% and 16% of a sigma, one standard error).
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +139,12 @@ sets a floor near 53 dB of HR3 at tt. The model takes the blocks' nominal figure
 (one core, one baseband copy, the LO driver bench's instants) and the same 5 ps on both
 switch instants of lo2p's driver; it also prints its figure under the set-aside rule
 (each window from its own turn-on). The mean gap between phases at ss_cold is 23.3 ps, so
-the switches never overlap here. Figures from the runs of ``make modelcheck`` on the
-commit that added the model (HR3 in dB; model with the BB1 input impedance in the loop):
+the switches never overlap here. The figures below come from three runs of the ``edges``
+bench with the arguments that ``make modelcheck`` passes (``signoff sim signoff/quosix.toml
+edges --corner ss_cold --at flo=1.5e9`` with ``--at moved_off=5e-12``, ``--at
+moved_on=5e-12`` or neither), started by hand on the working tree that became commit
+5d0bd69, before the target was written; ``make modelcheck`` itself has not been run. HR3 in
+dB; the model with the BB1 input impedance in the loop:
 
 .. list-table::
    :header-rows: 1

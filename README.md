@@ -187,13 +187,25 @@ from .noise and is labelled as one.
 
 ## CPU time
 
-A whole `make test` took 49 minutes on 8 cores (348 CPU minutes) in the run that gave the
-Results: 1 minute for the core's layout, extraction and `signoff/core.toml`, and the rest for
-`signoff/quosix.toml`, whose planted-fault rerun took 35 s. The plan aims at 30
-minutes and bounds the run at 60. The receive and blocker benches (16 runs of two
-whole-receiver transients each) set it: with eight running together, one run took 17 to 18
-minutes of wall time, so they fill two waves of about 18 minutes, and s11, stability,
-noise, start-up, LO driver and phase-map runs fill the rest.
+The plan aims at 30 minutes for a whole `make test` on 8 cores and bounds it at 60. The
+receive and blocker benches (16 runs of two whole-receiver transients each) set it: with
+eight running together, one run takes 17 to 20 minutes of wall time, so they fill two waves,
+and the model, agreement, s11, stability, noise, start-up, LO driver and phase-map runs fill
+the rest. The planted faults rerun their rows after all rows have run; the LO driver fault
+reruns the model at four corners, about 4.5 minutes.
+
+| Run (`.ci/run`, fresh clone, `HOME` empty) | Wall time | CPU minutes |
+|---|---|---|
+| bb52666, before the model | 49 min 15 s | 348 |
+| 5d0bd69, with the model (three other simulations on the machine for its first 22 minutes) | 64 min 47 s | 420 |
+| 3cddebc, the same benches, machine to itself | 61 min 53 s | 433 |
+
+The run of 3cddebc went over the bound. Its last row was the stability bench at ff_cold,
+7.8 minutes alone at the end, because each of its AC runs with lo1p held high found its
+operating point by gmin stepping (10 s a run). The stability and noise benches now start
+each analysis from the first operating point's node voltages (`.nodeset`), which read the
+same figures to the last printed digit at tt and ff_cold (stability) and at ss_hot (noise),
+in 1.1 minutes instead of 7.8 (stability, ff_cold) and 1.3 instead of 2.2 (noise, ss_hot).
 
 One whole-receiver transient (200 ns: 100 ns of settling and one 10 MHz period, nominal
 devices, one thread) was timed under `/usr/bin/time` with other simulations on the machine:
