@@ -24,8 +24,10 @@ gain mismatch leaves of the third harmonic in the first stage. The ADC is off-ch
 
 Every figure below comes from one `make test` (`.ci/run` in a fresh clone of commit
 5d0bd69, with `HOME` empty), which runs `signoff run` on `signoff/core.toml` and on
-`signoff/quosix.toml`; both ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives
-every row with its source and the command that repeats it, and the main curves. The receiver's rows simulate the drawn core as extracted (C only,
+`signoff/quosix.toml`; both ended SIGNOFF PASS. The runs of commits 3cddebc and b7bac88,
+made the same way, read every figure of both values.csv files the same. The datasheet
+(`doc/datasheet.rst`) gives every row with its source and the command that repeats it, and
+the main curves. The receiver's rows simulate the drawn core as extracted (C only,
 `make extract`) and the other blocks as schematic with estimated wire loads, at the four
 corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
 85 C) and ff_cold (1.32 V, -40 C), with wcs or bcs resistors and capacitors at the slow and
@@ -199,6 +201,7 @@ reruns the model at four corners, about 4.5 minutes.
 | bb52666, before the model | 49 min 15 s | 348 |
 | 5d0bd69, with the model (three other simulations on the machine for its first 22 minutes) | 64 min 47 s | 420 |
 | 3cddebc, the same benches, machine to itself | 61 min 53 s | 433 |
+| b7bac88, stability and noise from nodesets, machine to itself | 49 min 10 s | 354 |
 
 The run of 3cddebc went over the bound. Its last row was the stability bench at ff_cold,
 7.8 minutes alone at the end, because each of its AC runs with lo1p held high found its
@@ -206,6 +209,12 @@ operating point by gmin stepping (10 s a run). The stability and noise benches n
 each analysis from the first operating point's node voltages (`.nodeset`), which read the
 same figures to the last printed digit at tt and ff_cold (stability) and at ss_hot (noise),
 in 1.1 minutes instead of 7.8 (stability, ff_cold) and 1.3 instead of 2.2 (noise, ss_hot).
+The run of b7bac88 (cloned under its first message, the same tree) read every figure of
+values.csv as the two runs before it, in 49 minutes. That saving is larger than the
+stability and noise benches' own (about 17 CPU minutes): the same receive, blocker and s11
+runs took 287 CPU minutes there against 343 in the run of 3cddebc, so the machine's speed
+moved by about 20% between runs of the same commands, and a run near 60 minutes can happen
+again.
 
 One whole-receiver transient (200 ns: 100 ns of settling and one 10 MHz period, nominal
 devices, one thread) was timed under `/usr/bin/time` with other simulations on the machine:
