@@ -61,10 +61,7 @@ def transistor_gains(folder, flo):
 
 
 def model_gains(found, flo):
-    index = np.flatnonzero(np.isclose(found.flo, flo, rtol=1e-6))
-    if index.size != 1:
-        raise ModelError(f"fLO = {flo:g} Hz is not one of the model's frequencies")
-    return model.nominal(found)["gain"][index[0]]
+    return model.nominal(found)["gain"][model.frequency_index(found, flo)]
 
 
 def main():

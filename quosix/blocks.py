@@ -93,6 +93,17 @@ def read_complex(path):
     return data[:, 0], values
 
 
+def read_sweep(path, frequencies, columns):
+    """The named complex columns of a wrdata file whose scale must be the given frequencies."""
+    scale, values = read_complex(path)
+    if scale.size != len(frequencies) or not np.allclose(scale, frequencies, rtol=1e-6):
+        raise BenchError(f"{path}: frequencies {scale} are not {frequencies}")
+    missing = [name for name in columns if name not in values]
+    if missing:
+        raise BenchError(f"{path}: no column {missing[0]}")
+    return {name: values[name] for name in columns}
+
+
 # operating point
 
 def run_with_nodesets(folder, name, netlist, control, prelude=()):
@@ -114,24 +125,13 @@ def run_with_nodesets(folder, name, netlist, control, prelude=()):
 
 def nodesets(path):
     """.nodeset lines from the node voltages that ngspice `print all` wrote after an op."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: no such file")
-    lines = []
-    with open(path) as handle:
-        for line in handle:
-            if not line.strip():
-                continue
-            match = re.match(r"\s*(\S+)\s+=\s+(\S+)\s*$", line)
-            if not match:
-                raise BenchError(f"{path}: unparsed line {line.strip()!r}")
-            node, value = match.groups()
-            try:
-                value = float(value)
-            except ValueError:
-                raise BenchError(f"{path}: unparsed value in {line.strip()!r}") from None
-            if "#" in node or "(" in node:
-                continue        # branch currents
-            lines.append(f".nodeset v({node})={value:.10e}")
+    try:
+        printed = measure.read_params(path)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    # branch currents are named with # or as i(...)
+    lines = [f".nodeset v({node})={value:.10e}" for node, value in printed.items()
+             if "#" not in node and "(" not in node]
     if not lines:
         raise BenchError(f"{path}: no node voltages")
     return lines
@@ -151,7 +151,7 @@ def lodrv_deck(header, cells, copies=LODRV_COPIES):
     with open(os.path.join(ROOT, "benches", "lodrv.sp")) as handle:
         body = handle.read().split("\n")
     lines = [body[0], f".include {header}", f".include {cells}"]
-    kept = 0
+    kept, counted = 0, 0
     for line in body[1:]:
         copy = re.match(r"xc(\d+) ", line)
         if copy:
@@ -160,9 +160,9 @@ def lodrv_deck(header, cells, copies=LODRV_COPIES):
             kept += 1
         if line.strip() == f"let copies = {LODRV_COPIES}":
             line = f"let copies = {copies}"
-            kept += 1000
+            counted += 1
         lines.append(line.replace("$ROOT", ROOT))
-    if kept != 1000 + copies:
+    if kept != copies or counted != 1:
         raise BenchError(f"benches/lodrv.sp does not hold {LODRV_COPIES} copies xc1 ... as the model expects")
     return lines
 
@@ -279,16 +279,9 @@ def read_core(folder, copies, name="core"):
         gains = np.zeros((copies, 2, 6, len(FREQUENCIES)), dtype=complex)
         for k, phase in enumerate(PHASES):
             path = os.path.join(folder, f"{name}_{phase}_{label}.txt")
-            scale, values = read_complex(path)
-            if scale.size != len(FREQUENCIES) or not np.allclose(scale, factor * FREQUENCIES, rtol=1e-6):
-                raise BenchError(f"{path}: frequencies {scale} are not the model's")
+            values = read_sweep(path, factor * FREQUENCIES, [f"y{s}_{c}" for c in range(copies) for s in STAGES])
             for c in range(copies):
-                currents = {}
-                for s in STAGES:
-                    column = f"y{s}_{c}"
-                    if column not in values:
-                        raise BenchError(f"{path}: no column {column}")
-                    currents[s] = values[column]
+                currents = {s: values[f"y{s}_{c}"] for s in STAGES}
                 fed = [PATH_MAP[lna][k][0] for lna in (0, 1)]
                 idle = [s for s in STAGES if s not in fed]
                 if len(idle) != 1:
@@ -312,17 +305,11 @@ def read_core(folder, copies, name="core"):
     # I = (ip - in)/2 sees 2R more, and 1/I grows linearly with it:
     #     Z_loop = 2R I(R) / (I(0) - I(R))
     path = os.path.join(folder, f"{name}_load_fund.txt")
-    scale, values = read_complex(path)
-    if scale.size != len(FREQUENCIES) or not np.allclose(scale, FREQUENCIES, rtol=1e-6):
-        raise BenchError(f"{path}: frequencies {scale} are not the model's")
+    values = read_sweep(path, FREQUENCIES, [f"y{s}_{c}" for c in range(copies) for s in STAGES])
     loop = np.zeros((copies, 2, len(FREQUENCIES)), dtype=complex)
     for c in range(copies):
         for lna in (0, 1):
-            stage = PATH_MAP[lna][0][0]
-            column = f"y{stage}_{c}"
-            if column not in values:
-                raise BenchError(f"{path}: no column {column}")
-            loaded, free = values[column], out["fund"][c, lna, 0]
+            loaded, free = values[f"y{PATH_MAP[lna][0][0]}_{c}"], out["fund"][c, lna, 0]
             if np.any(abs(free - loaded) <= 1e-6 * abs(free)):
                 raise BenchError(f"{path}: copy {c}: the series resistors do not change the current")
             loop[c, lna] = 2 * LOAD_OHM * loaded / (free - loaded)
@@ -395,13 +382,8 @@ def read_baseband(folder, copies, name="baseband"):
     the SUM weights of inputs a and b."""
     found = {}
     for label in ("bb1", "bb1_in", "sum_a", "sum_b"):
-        path = os.path.join(folder, f"{name}_{label}.txt")
-        scale, values = read_complex(path)
-        if scale.size != 1 or abs(scale[0] - OFFSET) > 1e-6 * OFFSET:
-            raise BenchError(f"{path}: not one point at {OFFSET:g} Hz")
         prefix = "z" if label.startswith("bb1") else "w"
-        try:
-            found[label] = np.array([values[f"{prefix}_{c}"][0] for c in range(copies)])
-        except KeyError as missing:
-            raise BenchError(f"{path}: no column {missing}") from None
+        columns = [f"{prefix}_{c}" for c in range(copies)]
+        values = read_sweep(os.path.join(folder, f"{name}_{label}.txt"), np.array([OFFSET]), columns)
+        found[label] = np.array([values[column][0] for column in columns])
     return found["bb1"], found["bb1_in"], np.stack([found["sum_a"], found["sum_b"]], axis=1)

@@ -44,15 +44,13 @@ def main():
         moved_on = parameter("moved_on", 0.0)
         moved_off = parameter("moved_off", 0.0)
         found, _ = measure_blocks(folder, header, cells, (2, 1, 1), drawn=False)
-        index = np.flatnonzero(np.isclose(found.flo, flo, rtol=1e-6))
-        if index.size != 1:
-            raise ModelError(f"fLO = {flo:g} Hz is not one of the model's frequencies")
+        index = model.frequency_index(found, flo)
         shift_on = np.zeros((2, model.PHASES))
         shift_off = np.zeros((2, model.PHASES))
         shift_on[:, PHASE] = moved_on
         shift_off[:, PHASE] = moved_off
-        predicted = model.nominal(found, shift_on, shift_off)["hr3"][index[0]]
-        other_rule = model.nominal(found, shift_on, shift_off, rule="turn_on")["hr3"][index[0]]
+        predicted = model.nominal(found, shift_on, shift_off)["hr3"][index]
+        other_rule = model.nominal(found, shift_on, shift_off, rule="turn_on")["hr3"][index]
         line = PULSE.format(on=moved_on, off=moved_off)
         # gear: the receive bench's trapezoidal integration has a floor near 53 dB of HR3
         bench.run_ngspice(folder, "receiver", transistor_deck(header, cells, flo, "QUOSIX edge check", third=True,

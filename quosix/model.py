@@ -223,6 +223,14 @@ def loaded_fundamental(blocks, f):
     return blocks.y_fund[..., f] * (loop / (loop + translated_impedance(blocks, f)))[:, None]
 
 
+def frequency_index(blocks, flo):
+    """Index of fLO among the blocks' LO frequencies; fails if it is not one of them."""
+    index = np.flatnonzero(np.isclose(blocks.flo, flo, rtol=1e-6))
+    if index.size != 1:
+        raise ModelError(f"fLO = {flo:g} Hz is not one of the model's frequencies")
+    return int(index[0])
+
+
 def relative_error(normal, sigma):
     """1 + gain error, turned by the phase error: normal (..., 2) standard draws, sigma (2,)."""
     return (1 + normal[..., 0] * sigma[0]) * np.exp(1j * normal[..., 1] * sigma[1])

@@ -243,3 +243,10 @@ def test_noise_factors_add_and_a_missing_source_fails():
     assert model.noise_figure_db({"front": 3.2, "baseband": 0.43}) == pytest.approx(10 * math.log10(3.63))
     with pytest.raises(ModelError, match="below 1"):
         model.noise_factor({"baseband": 0.43})
+
+
+def test_frequency_index_finds_only_the_models_frequencies():
+    found = ideal_blocks(flo=(0.5e9, 1e9, 1.5e9))
+    assert model.frequency_index(found, 1e9) == 1
+    with pytest.raises(ModelError, match="not one of the model's frequencies"):
+        model.frequency_index(found, 1.2e9)
