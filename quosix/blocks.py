@@ -104,39 +104,6 @@ def read_sweep(path, frequencies, columns):
     return {name: values[name] for name in columns}
 
 
-# operating point
-
-def run_with_nodesets(folder, name, netlist, control, prelude=()):
-    """Run a deck whose analyses each find their own operating point, from a first one.
-
-    The copies of a block take hundreds of gmin steps to the operating point, and each AC
-    analysis finds it again, so a first run finds it once and the analyses start from its
-    node voltages (.nodeset, which each analysis releases before it converges on its own).
-    ngspice's time per iteration grows with the square of the number of nodesets (8.5 s per
-    iteration for 20 cores, 7 ms for 4), so such decks are run in batches of a few copies.
-    prelude: control lines that set the state of the analyses (an LO phase held high), run
-    before the first operating point as well.
-    """
-    op_control = ([".control", "set num_threads=1", "option numdgt=12"] + list(prelude)
-                  + ["op", f"print all > {name}_op.txt", ".endc", ".end"])
-    bench.run_ngspice(folder, f"{name}_op", netlist + op_control)
-    bench.run_ngspice(folder, name, netlist + nodesets(os.path.join(folder, f"{name}_op.txt")) + control)
-
-
-def nodesets(path):
-    """.nodeset lines from the node voltages that ngspice `print all` wrote after an op."""
-    try:
-        printed = measure.read_params(path)
-    except MeasureError as error:
-        raise BenchError(str(error)) from None
-    # branch currents are named with # or as i(...)
-    lines = [f".nodeset v({node})={value:.10e}" for node, value in printed.items()
-             if "#" not in node and "(" not in node]
-    if not lines:
-        raise BenchError(f"{path}: no node voltages")
-    return lines
-
-
 # LO driver
 
 LODRV_COPIES = 50

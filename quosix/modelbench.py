@@ -96,12 +96,12 @@ def measure_blocks(folder, header, cells, copies, drawn=True):
             deck_header = (blocks.mismatch_header(header, folder, f"header_{name}.spice", seed_batch)
                            if drawn else header)
             if kind == "core":
-                blocks.run_with_nodesets(folder, name, blocks.core_netlist(f"QUOSIX model: core paths, batch {b}",
+                bench.run_with_nodesets(folder, name, blocks.core_netlist(f"QUOSIX model: core paths, batch {b}",
                                                                            deck_header, cells, size),
                                          blocks.core_control(size, name))
                 found[kind].append(blocks.read_core(folder, size, name))
             else:
-                blocks.run_with_nodesets(folder, name, blocks.baseband_netlist(f"QUOSIX model: baseband, batch {b}",
+                bench.run_with_nodesets(folder, name, blocks.baseband_netlist(f"QUOSIX model: baseband, batch {b}",
                                                                                deck_header, cells, size),
                                          blocks.baseband_control(size, name))
                 found[kind].append(blocks.read_baseband(folder, size, name))

@@ -22,7 +22,7 @@ import os
 import re
 import sys
 
-from quosix import bench, blocks, netlist
+from quosix import bench, netlist
 from quosix.model import ideal_coefficient as fourier
 from quosix.model import noise_figure_db
 from quosix.bench import BenchError
@@ -247,7 +247,7 @@ def main():
         deck = bench.deck_head("QUOSIX noise estimate, static LO", header)
         # each noise run finds its operating point again: started from the first one's node
         # voltages it takes a few iterations
-        blocks.run_with_nodesets(folder, "nf", deck + lines + bench.static_fixture(), control(flo),
+        bench.run_with_nodesets(folder, "nf", deck + lines + bench.static_fixture(), control(flo),
                                  [bench.LO1P_HIGH])
         figures = estimate(folder, flo, flat_core(lines))
     except (NoiseError, NetlistError, BenchError, OSError) as error:

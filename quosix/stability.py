@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from quosix import bench, blocks, measure, netlist
+from quosix import bench, measure, netlist
 from quosix.bench import BenchError
 from quosix.netlist import NetlistError, element_nodes, gates_only, all_but, instances_of, logical_lines, subckt_body
 
@@ -186,7 +186,7 @@ def run_state(folder, header, netlist, state_high):
     deck += lines + bench.static_fixture()
     # each AC run finds its operating point again; started from the first one's node
     # voltages it takes a few iterations instead of gmin stepping (10 s a run at ff_cold)
-    blocks.run_with_nodesets(folder, f"stability_{'high' if state_high else 'low'}", deck,
+    bench.run_with_nodesets(folder, f"stability_{'high' if state_high else 'low'}", deck,
                              control(entries, state_high), [bench.LO1P_HIGH] if state_high else [])
     return [(figure, key, loop_gain(folder, key)[1]) for figure, key in keys]
 

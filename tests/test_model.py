@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from quosix import blocks, model, modelbench
+from quosix import bench, blocks, model, modelbench
 from quosix.bench import BenchError
 from quosix.model import ModelError
 
@@ -197,7 +197,7 @@ def test_garbled_simulator_output_fails_clearly():
     with pytest.raises(BenchError, match="unparsed line"):
         blocks.read_edges(os.path.join(CASES, "edges_garbled.txt"))
     with pytest.raises(BenchError, match="unparsed line"):
-        blocks.nodesets(os.path.join(CASES, "op_garbled.txt"))
+        bench.nodesets(os.path.join(CASES, "op_garbled.txt"))
     with pytest.raises(BenchError, match="no such file"):
         blocks.read_complex(os.path.join(CASES, "no_such_file.txt"))
     with pytest.raises(BenchError, match="expected 3"):
@@ -205,7 +205,7 @@ def test_garbled_simulator_output_fails_clearly():
 
 
 def test_nodesets_keep_node_voltages_only():
-    lines = blocks.nodesets(os.path.join(CASES, "op_print.txt"))
+    lines = bench.nodesets(os.path.join(CASES, "op_print.txt"))
     assert lines == [".nodeset v(ban_0)=2.4927051685e-01", ".nodeset v(xcore_0.l1p)=6.0012000000e-01"]
 
 
