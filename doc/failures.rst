@@ -219,8 +219,9 @@ its bound of 60 minutes. It stands in the pending list.
 
 Model gain over the transistors' by 1.3 dB
 ------------------------------------------
-The first agreement run (tt, fLO = 1 GHz) read a model gain of 30.97 dB against 29.69 dB
-from the transistor receiver, over the row's 1 dB. The model took each path's current from
+The first agreement run (tt, fLO = 1 GHz, ``signoff sim`` on the working tree before commit
+5d0bd69, extracted core) read a model gain of 30.97 dB against 29.69 dB from the transistor
+receiver, over the row's 1 dB. The model took each path's current from
 a static AC run with one phase held high, where the BB1 input meets the LNA current with its
 RF impedance only. In the running receiver the switches move the BB1 input voltage at the
 10 MHz offset (96 ohm of input impedance at tt) back up to fLO on every LNA node, so each
@@ -243,3 +244,22 @@ Fix: the core and baseband decks run in batches of five copies, each from its ow
 operating point and with a seed of its own (the header's seed times 1000 plus the batch
 number and one), so that the batches do not draw alike. A model run takes about 4.5 minutes
 at ss_cold.
+
+Model against the transistors with one LO edge moved
+----------------------------------------------------
+With lo2p's turn-off moved 5 ps alone at ss_cold and 1.5 GHz (gear, extracted core, three
+hand-started runs of the edges bench on the working tree of commit 5d0bd69), the transistors
+read 38.9 dB of HR3 and the model 36.5 dB, 2.4 dB apart against the 1 dB asked; with the
+turn-on moved alone the transistors read 51.0 dB where the model sees no effect. In both
+cases the transistors keep out3, so their error sits in stage A, which neither window rule
+predicts. A first pair of runs with the receive bench's trapezoidal integration read 38.97
+and 51.1 dB; the gear runs replaced them, since that integration has a floor near 53 dB.
+Not fixed: the cause is not found; it stands in the pending list (``doc/model.rst``).
+
+Whole run over its bound of 60 minutes
+--------------------------------------
+With the model, its fault and the agreement runs, ``make test`` on commit 3cddebc took
+61 min 53 s on 8 cores. The last row was the stability bench at ff_cold, 7.8 minutes alone at
+the end, because each AC run with lo1p held high found its operating point by gmin stepping.
+Fix: the stability and noise benches start every analysis from the first operating point's
+node voltages; the run of b7bac88 took 49 min 10 s with every figure the same.

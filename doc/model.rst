@@ -117,8 +117,9 @@ sets the figure. BB1's transimpedance and the SUM weights spread by 0.14 to 0.28
 
 The BB1 input seen from the LNAs
 --------------------------------
-The first agreement run (tt, 1 GHz) read a model gain 1.29 dB over the transistors'
-(30.97 against 29.69 dB). The switches move the BB1 input voltage at the offset back up to
+The first agreement run (``signoff sim signoff/quosix.toml agreement --corner tt --at
+flo=1e9`` on the working tree before commit 5d0bd69, extracted core) read a model gain 1.29 dB
+over the transistors' (30.97 against 29.69 dB). The switches move the BB1 input voltage at the offset back up to
 fLO on each LNA node, through the same windows, so each LNA's fLO current meets the BB1
 input impedance at 10 MHz (96 ohm at tt) in series with its path: with ideal windows
 (0.46 + 0.26j) times that impedance. A static AC run cannot show it. The core bench
@@ -126,7 +127,7 @@ therefore runs the first phase once more with 20 ohm in series with each BB1 inp
 which gives the impedance around each LNA's output loop (about 150 - 240j ohm at 1 GHz), and
 the model takes Y' = Y z_loop / (z_loop + z_t) at fLO. At 3 fLO the sum over a stage's
 windows vanishes, so the third harmonic meets no such impedance. With it the model reads
-30.16 dB at tt and 1 GHz.
+30.16 dB at tt and 1 GHz (the same run's blocks, and the run of 5d0bd69).
 
 Checks against the transistors
 ------------------------------
