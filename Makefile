@@ -5,7 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all test pytest signoff cputime datasheet modelcheck clean
 
 # the receiver at tt, nominal devices
-all:
+all: extract
+	@echo "receive bench at tt, fLO = 1 GHz, nominal devices: the extracted core with the other blocks as schematic"
 	signoff sim signoff/quosix.toml receive --corner tt --samples 0
 
 test: pytest signoff
@@ -29,9 +30,10 @@ signoff: extract
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# CPU seconds per whole-receiver transient, at tt and at ss_cold with fLO = 1.5 GHz
-cputime:
-	$(PYTHON) -m quosix.cputime
+# CPU seconds per whole-receiver transient, at tt and at ss_cold with fLO = 1.5 GHz; with
+# BEFORE=DIR (an earlier commit's worktree) both trees run at once and their ratio is printed
+cputime: extract
+	$(PYTHON) -m quosix.cputime $(BEFORE)
 
 # the core's layout, from the kit's PCells
 .PHONY: layout extract

@@ -6,6 +6,9 @@ QUOSIX blocker: desensitisation of a -60 dBm tone by a -20 dBm blocker at 3fLO +
 .param fblk={3*flo+40e6}
 .param vblk=0
 .include $ROOT/benches/fixture_rx.inc
+.include $ROOT/benches/lo_run.inc
+* KLU for the transients only, because it breaks .noise
+.option klu
 .csparam flo={flo}
 
 .control
@@ -14,9 +17,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 let tstep = 1/(40*flo)
+echo "flo = $&flo" > blocker_params.txt
 save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n)
 
-tran $&tstep 200n 0 $&tstep
+tran $&tstep 140n 0 $&tstep
 wrdata blocker_clean.txt v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n)
 
 let fblk = 3*flo+40e6
@@ -24,7 +28,7 @@ let vblk = 44.72m
 let vblkneg = -vblk
 alter @vbp[sin] = [ 0 $&vblk $&fblk ]
 alter @vbn[sin] = [ 0 $&vblkneg $&fblk ]
-tran $&tstep 200n 0 $&tstep
+tran $&tstep 140n 0 $&tstep
 wrdata blocker_blocked.txt v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n)
 .endc
 .end

@@ -1,5 +1,6 @@
 * QUOSIX receiver in its testbench: supply, RF source, six LO phases, loads
-* The including deck sets flo, frf, vhalf (tone), fblk and vblk (blocker).
+* The including deck sets flo, frf, vhalf (tone), fblk and vblk (blocker), and includes
+* the LO sources.
 .include $ROOT/circuits/quosix_core.sp
 .include $ROOT/circuits/quosix_bb1.sp
 .include $ROOT/circuits/quosix_sum.sp
@@ -21,13 +22,7 @@ csp sp1 sp2 1n
 csn sn1 rfn 1n
 vsense sp2 rfp 0
 
-* six LO phases in time order, one-sixth duty at the 50% points, 25 ps edges, 50 ohm
-vlo1p s1p 0 pulse(0 {vdd} {0*tlo/6} 25p 25p {tlo/6-25p} {tlo})
-vlo2p s2p 0 pulse(0 {vdd} {1*tlo/6} 25p 25p {tlo/6-25p} {tlo})
-vlo3p s3p 0 pulse(0 {vdd} {2*tlo/6} 25p 25p {tlo/6-25p} {tlo})
-vlo1n s1n 0 pulse(0 {vdd} {3*tlo/6} 25p 25p {tlo/6-25p} {tlo})
-vlo2n s2n 0 pulse(0 {vdd} {4*tlo/6} 25p 25p {tlo/6-25p} {tlo})
-vlo3n s3n 0 pulse(0 {vdd} {5*tlo/6} 25p 25p {tlo/6-25p} {tlo})
+* LO phases through 50 ohm: the including deck adds the six sources from lo_run.inc or lo_static.inc
 rlo1p s1p lo1p 50
 rlo2p s2p lo2p 50
 rlo3p s3p lo3p 50

@@ -96,6 +96,8 @@ op
 let gate_threshold = @n.xreference.nsg13_lv_nmos[vth]
 let vgate = vchannel + gate_threshold
 alter vgref = $&vgate
+* the gate at the switch's own threshold, also the level for the time above
+set gate_level = "$&vgate"
 op
 let gate_threshold = @n.xreference.nsg13_lv_nmos[vth]
 let current = @n.xreference.nsg13_lv_nmos[ids]
@@ -128,6 +130,9 @@ let above = vector(copies)
 let peak = vector(copies)
 let switch_on = vector(4*copies)
 let switch_off = vector(4*copies)
+* A switch whose drain current never crosses the threshold keeps the -1 set before its
+* measure, and the deck then stops with an error before any figure is printed.
+let untimed = 0
 let k = 0
 while k < copies
   let n = k + 1
@@ -140,21 +145,30 @@ while k < copies
   let rise_time[k] = edge
   meas tran edge trig $gate val=$&vhigh fall=2 targ $gate val=$&vlow fall=2
   let fall_time[k] = edge
-* 0.9 V is Vth + 0.25 V with the ss_cold Vth of 0.65 V, held fixed at every corner
-  meas tran edge trig $gate val=0.9 rise=2 targ $gate val=0.9 fall=2
+  meas tran edge trig $gate val=$gate_level rise=2 targ $gate val=$gate_level fall=2
   let above[k] = edge
   meas tran edge max $gate from=$&from to=$&to
   let peak[k] = edge
   let index = 4*k
   foreach switch xp1 xp2 xn1 xn2
     let drain_current = @n.xc{$&n}.xswitches.{$switch}.nsg13_lv_nmos[ids]
-    meas tran edge when drain_current=$threshold rise=2
-    let switch_on[index] = edge
-    meas tran edge when drain_current=$threshold fall=2
-    let switch_off[index] = edge
+    let switch_on_at = -1
+    let switch_off_at = -1
+    meas tran switch_on_at when drain_current=$threshold rise=2
+    meas tran switch_off_at when drain_current=$threshold fall=2
+    let switch_on[index] = switch_on_at
+    let switch_off[index] = switch_off_at
+    if switch_on_at < 0 | switch_off_at < 0
+      let untimed = untimed + 1
+    end
     let index = index + 1
   end
   let k = k + 1
+end
+echo "untimed_switches = $&untimed"
+if untimed > 0
+  echo "lodrv: $&untimed switches never crossed their threshold"
+  quit 1
 end
 meas tran supply avg i(vsupply) from=$&from to=$&from+$&period
 
@@ -215,6 +229,7 @@ let amplitude_v = vecmin(peak)
 let time_above_ps = vecmin(above)*1e12
 let supply_ma = -supply/copies*1e3
 echo "switch_vth_v = $switch_vth"
+echo "above_level_v = $gate_level"
 echo "delay_rise_ps = $&delay_rise_ps"
 echo "delay_fall_ps = $&delay_fall_ps"
 echo "rise_ps = $&rise_ps"

@@ -4,6 +4,7 @@ QUOSIX phase map: which first stage each LO phase feeds, with the LO held static
 .param vhalf=0
 .param fblk=1e9 vblk=0
 .include $ROOT/benches/fixture_rx.inc
+.include $ROOT/benches/lo_static.inc
 .csparam vddval={vdd}
 .csparam frf={frf}
 
@@ -23,9 +24,9 @@ alter @vsn[acphase] = 180
 echo "high = $&vddval" > phases.txt
 foreach phase vlo1p vlo2p vlo3p vlo1n vlo2n vlo3n
   foreach other vlo1p vlo2p vlo3p vlo1n vlo2n vlo3n
-    alter @$other[pulse] = [ 0 0 0 25p 25p 1n 2n ]
+    alter @$other[dc] = 0
   end
-  alter @$phase[pulse] = [ $&vddval $&vddval 0 25p 25p 1n 2n ]
+  alter @$phase[dc] = $&vddval
   ac lin 1 $&frf $&frf
   let ar = real(v(xrx.bap) - v(xrx.ban))
   let ai = imag(v(xrx.bap) - v(xrx.ban))

@@ -5,6 +5,9 @@ QUOSIX receive: conversion gain, HR3, output phases and supply power
 .param vhalf=4.472m
 .param fblk=1e9 vblk=0
 .include $ROOT/benches/fixture_rx.inc
+.include $ROOT/benches/lo_run.inc
+* KLU for the transients only, because it breaks .noise
+.option klu
 .csparam flo={flo}
 .csparam vddnom={vdd}
 .csparam vhalf={vhalf}
@@ -21,7 +24,7 @@ echo "vsource = $&vhalf" >> receive_params.txt
 save v(rfp) v(rfn) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xrx.vap) v(xrx.van) v(xrx.vbp) v(xrx.vbn) v(xrx.vcp) v(xrx.vcn) i(vdd)
 
 * tone at fLO + 10 MHz
-tran $&tstep 200n 0 $&tstep
+tran $&tstep 140n 0 $&tstep
 wrdata receive_fund.txt v(rfp) v(rfn) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xrx.vap) v(xrx.van) v(xrx.vbp) v(xrx.vbn) v(xrx.vcp) v(xrx.vcn) i(vdd)
 
 * tone at 3 fLO + 10 MHz, same available power
@@ -29,7 +32,7 @@ let f3 = 3*flo+10e6
 let vneg = -vhalf
 alter @vsp[sin] = [ 0 $&vhalf $&f3 ]
 alter @vsn[sin] = [ 0 $&vneg $&f3 ]
-tran $&tstep 200n 0 $&tstep
+tran $&tstep 140n 0 $&tstep
 wrdata receive_third.txt v(rfp) v(rfn) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xrx.vap) v(xrx.van) v(xrx.vbp) v(xrx.vbn) v(xrx.vcp) v(xrx.vcn) i(vdd)
 .endc
 .end

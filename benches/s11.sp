@@ -5,6 +5,9 @@ QUOSIX s11: input reflection with the LO running, tone at fLO + 20 MHz
 .param vhalf=4.472m
 .param fblk=1e9 vblk=0
 .include $ROOT/benches/fixture_rx.inc
+.include $ROOT/benches/lo_run.inc
+* KLU for the transients only, because it breaks .noise
+.option klu
 .csparam flo={flo}
 .csparam frf={frf}
 

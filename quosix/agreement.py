@@ -1,8 +1,8 @@
 """Command bench `agreement`: the model's conversion gain against the transistor receiver.
 
 At the corner and the LO frequency that signoff sets (.param flo), it runs the whole
-receiver with a -40 dBm tone at fLO + 10 MHz (one 200 ns transient, DFT over 100 to 200 ns,
-as the receive bench), and the model with the blocks' nominal figures from the same corner
+receiver with a -40 dBm tone at fLO + 10 MHz (one transient as long as the receive bench's,
+with its LO sources, solver and tone measurement), and the model with the blocks' nominal figures from the same corner
 (one core with its BB1 stages, one baseband copy, the LO driver bench's switch instants).
 It prints the largest difference of the three outputs' gains, in dB.
 """
@@ -23,40 +23,40 @@ TONE = 4.472e-3   # -40 dBm available from 2 x 50 ohm, peak EMF of each half
 
 def transistor_deck(header, cells, flo, title="QUOSIX agreement: the receiver at one tone", third=False,
                     lo_lines=None, options=()):
-    """The receive bench's fixture and transients: a tone at fLO + 10 MHz, and with third
-    set a second run at 3 fLO + 10 MHz. lo_lines replaces lines of the fixture by their
-    first word (an LO source moved by a check), and each must be found."""
-    with open(os.path.join(bench.ROOT, "benches", "fixture_rx.inc")) as handle:
-        fixture = [line for line in handle.read().split("\n") if not line.lower().startswith(".include")]
+    """The receive bench's fixture, LO sources and transients: a tone at fLO + 10 MHz, and
+    with third set a second run at 3 fLO + 10 MHz. lo_lines replaces lines of the fixture
+    by their first word (an LO source moved by a check), and each must be found."""
+    fixture = bench.fixture("lo_run.inc")
     for name, line in (lo_lines or {}).items():
         found = [index for index, old in enumerate(fixture) if old.split()[:1] == [name]]
         if len(found) != 1:
-            raise BenchError(f"benches/fixture_rx.inc has {len(found)} lines {name}")
+            raise BenchError(f"the receiver's fixture has {len(found)} lines {name}")
         fixture[found[0]] = line
     signals = " ".join(["v(rfp)", "v(rfn)"] + [f"v({name}{side})" for name in measure.OUTPUTS for side in "pn"])
     step = f"{1 / (40 * flo):.6e}"
+    stop = f"{measure.WINDOW[1]:.6e}"
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-               f"save {signals}", f"tran {step} 200n 0 {step}", f"wrdata receiver_fund.txt {signals}"]
+               f"save {signals}", f"tran {step} {stop} 0 {step}", f"wrdata receiver_fund.txt {signals}"]
     if third:
         f3 = 3 * flo + measure.OFFSET
         control += [f"alter @vsp[sin] = [ 0 {TONE} {f3:.6e} ]", f"alter @vsn[sin] = [ 0 {-TONE} {f3:.6e} ]",
-                    f"tran {step} 200n 0 {step}", f"wrdata receiver_third.txt {signals}"]
-    return (bench.deck_head(title, header) + [f".option {option}" for option in options]
+                    f"tran {step} {stop} 0 {step}", f"wrdata receiver_third.txt {signals}"]
+    return (bench.deck_head(title, header) + [f".option {option}" for option in ("klu",) + tuple(options)]
             + [bench.receiver_text(cells),
                f".param flo={flo:.6e} frf={flo + measure.OFFSET:.6e} vhalf={TONE} fblk=1e9 vblk=0"]
             + fixture + control + [".endc", ".end"])
 
 
-def output_tones(folder, label, freq):
+def output_tones(folder, label, flo, freq):
     """The RF pins' tone at freq and each output's at the offset, from receiver_LABEL.txt."""
     path = os.path.join(folder, f"receiver_{label}.txt")
     data = measure.read_wrdata(path)
-    rf = measure.differential_tone(data, "rf", freq, path)
-    return rf, np.array([measure.differential_tone(data, name, measure.OFFSET, path) for name in measure.OUTPUTS])
+    rf = measure.rf_tone(data, freq, path)
+    return rf, np.array([measure.baseband_tone(data, name, flo, path) for name in measure.OUTPUTS])
 
 
 def transistor_gains(folder, flo):
-    rf, out = output_tones(folder, "fund", flo + measure.OFFSET)
+    rf, out = output_tones(folder, "fund", flo, flo + measure.OFFSET)
     return np.array([measure.db(abs(value) / abs(rf)) for value in out])
 
 

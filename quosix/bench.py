@@ -13,7 +13,7 @@ FAILED = re.compile(r"^\s*(Error|Fatal)\b|Timestep too small|simulation\(s\) abo
 
 
 # the second static LO state of the command benches: lo1p held high, the other phases low
-LO1P_HIGH = "alter @vlo1p[pulse] = [ $&vddval $&vddval 0 25p 25p 1n 2n ]"
+LO1P_HIGH = "alter @vlo1p[dc] = $&vddval"
 
 
 class BenchError(Exception):
@@ -54,16 +54,35 @@ def schematic_lines(name):
         return netlist.logical_lines(handle.read())
 
 
+def core_is_flat(lines):
+    """True for the extracted core, which holds the LNAs' devices flat where the schematic
+    has quosix_lna instances. Fails where there is no quosix_core."""
+    netlist.subckt_body(lines, "quosix_core")
+    try:
+        netlist.instances_of(lines, "quosix_core", "quosix_lna")
+    except netlist.NetlistError:
+        return True
+    return False
+
+
 def deck_head(title, header):
     """Title, the corner's header, and vdd as the control vector vddval for LO1P_HIGH."""
     return [title, f".include {header}", ".csparam vddval={vdd}"]
 
 
+def fixture(lo):
+    """The receiver's testbench without its includes, followed by the LO sources of
+    benches/LO (lo_run.inc or lo_static.inc)."""
+    lines = []
+    for name in ("fixture_rx.inc", lo):
+        with open(os.path.join(ROOT, "benches", name)) as handle:
+            lines += [line for line in handle.read().split("\n") if not line.lower().startswith(".include")]
+    return lines
+
+
 def static_fixture():
-    """The receiver's testbench without its includes, with no tone and the LO pulses idle."""
-    with open(os.path.join(ROOT, "benches", "fixture_rx.inc")) as handle:
-        body = [line for line in handle.read().split("\n") if not line.lower().startswith(".include")]
-    return [".param flo=1e9 frf=1.01e9 vhalf=0 fblk=1e9 vblk=0"] + body
+    """The receiver's testbench with no tone and every LO phase held low."""
+    return [".param flo=1e9 frf=1.01e9 vhalf=0 fblk=1e9 vblk=0"] + fixture("lo_static.inc")
 
 
 def run_ngspice(folder, name, lines):

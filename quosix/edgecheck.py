@@ -4,10 +4,10 @@ The receiver runs at the corner and fLO that signoff sets, with the LO pulse of 
 started later by moved_on (its end kept) or made longer by moved_off, and the receive
 bench's two tones. The model takes the blocks' nominal figures at the same corner and the
 same move of both switch instants of that phase's driver. The transistor runs use gear
-integration, because the receive bench's trapezoidal one sets a floor near 53 dB of HR3 at
-tt (doc/failures.rst) that would hide the edge's own effect. A whole phase delayed moves
-both edges and cannot tell the window rules apart; one edge alone can. It prints HR3 of
-the transistors, of the model, and of the model under the set-aside turn-on rule.
+integration, as a second opinion on the edge's own effect beside the receive bench's
+damped trapezoidal one. A whole phase delayed moves both edges and cannot tell the window
+rules apart; one edge alone can. It prints HR3 of the transistors, of the model, and of the
+model under the set-aside turn-on rule.
 """
 
 import os
@@ -23,7 +23,7 @@ from quosix.model import ModelError
 from quosix.modelbench import measure_blocks
 
 PHASE = 1          # lo2p, in time order
-PULSE = "vlo2p s2p 0 pulse(0 {{vdd}} {{1*tlo/6+{on:.6e}}} 25p 25p {{tlo/6-25p+{off:.6e}-{on:.6e}}} {{tlo}})"
+SOURCE = "vlo2p s2p 0 pulse(0 {{vdd}} {{1*tlo/6+{on:.6e}}} 25p 25p {{tlo/6-25p+{off:.6e}-{on:.6e}}} {{tlo}})"
 
 
 def parameter(name, default):
@@ -32,8 +32,8 @@ def parameter(name, default):
 
 
 def transistor_hr3(folder, flo):
-    _, fund = output_tones(folder, "fund", flo + measure.OFFSET)
-    _, third = output_tones(folder, "third", 3 * flo + measure.OFFSET)
+    _, fund = output_tones(folder, "fund", flo, flo + measure.OFFSET)
+    _, third = output_tones(folder, "third", flo, 3 * flo + measure.OFFSET)
     return np.array([measure.db(abs(a) / abs(b)) for a, b in zip(fund, third)])
 
 
@@ -51,8 +51,7 @@ def main():
         shift_off[:, PHASE] = moved_off
         predicted = model.nominal(found, shift_on, shift_off)["hr3"][index]
         other_rule = model.nominal(found, shift_on, shift_off, rule="turn_on")["hr3"][index]
-        line = PULSE.format(on=moved_on, off=moved_off)
-        # gear: the receive bench's trapezoidal integration has a floor near 53 dB of HR3
+        line = SOURCE.format(on=moved_on, off=moved_off)
         bench.run_ngspice(folder, "receiver", transistor_deck(header, cells, flo, "QUOSIX edge check", third=True,
                                                               lo_lines={"vlo2p": line}, options=("method=gear",)))
         simulated = transistor_hr3(folder, flo)

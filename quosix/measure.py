@@ -1,5 +1,6 @@
 """Tone measurement on ngspice output, and the figures of the receiver benches."""
 
+import itertools
 import math
 import os
 import sys
@@ -89,6 +90,72 @@ def tone(time, value, freq, start, stop):
     return complex(in_phase, -quadrature)
 
 
+# baseband tone in a run that is still settling
+
+# time constants of the decays that the fit may take up (the BB1 pole is about 16 ns)
+DECAYS = (5e-9, 7e-9, 10e-9, 13e-9, 16e-9, 20e-9, 25e-9, 32e-9, 40e-9)
+HARMONICS = 5
+FIT_POINTS = 1001
+
+
+def period_mean(time, value, at, period):
+    """Mean over [t - period, t], at each instant t of `at`, of the signal that joins the
+    samples by straight lines (exact for that signal, whatever the steps)."""
+    step = np.diff(time)
+    area = np.concatenate(([0.0], np.cumsum(step * (value[1:] + value[:-1]) / 2)))
+
+    def integral(instants):
+        index = np.clip(np.searchsorted(time, instants, side="right") - 1, 0, time.size - 2)
+        offset = instants - time[index]
+        slope = (value[index + 1] - value[index]) / step[index]
+        return area[index] + value[index] * offset + slope * offset * offset / 2
+
+    return (integral(at) - integral(at - period)) / period
+
+
+def settled_tone(time, value, freq, start, stop, period):
+    """Complex amplitude A exp(j phi) of the baseband tone A cos(2 pi f t + phi), from a
+    window that starts while the baseband poles are still settling.
+
+    The signal is first averaged over one LO period, which removes the LO and all its
+    harmonics, and is then fitted over [start, stop] by least squares with a constant, the
+    tone and its first HARMONICS harmonics, and two decays exp(-t/tau) with time constants
+    from DECAYS (the pair that leaves the least residual). The decays take up the start-up
+    transient of the tones, which a plain DFT would read as part of the tone. The window
+    must hold a whole number of periods of freq, and the data must begin one LO period
+    before it.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size != value.size or time.size < 2:
+        raise MeasureError("settled_tone: time and value differ in length or are too short")
+    if freq <= 0 or stop <= start or period <= 0:
+        raise MeasureError("settled_tone: needs freq > 0, period > 0 and stop > start")
+    periods = (stop - start) * freq
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise MeasureError(f"settled_tone: the window holds {periods:.6f} periods, not a whole number")
+    if start - period < time[0] or stop > time[-1]:
+        raise MeasureError(f"settled_tone: window {start:g}..{stop:g} and one period before it lie outside "
+                           f"the data {time[0]:g}..{time[-1]:g}")
+    grid = np.linspace(start, stop, FIT_POINTS)
+    averaged = period_mean(time, value, grid, period)
+    phase = 2 * np.pi * freq * grid
+    columns = [np.ones_like(grid)]
+    for order in range(1, HARMONICS + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    best = None
+    for first, second in itertools.combinations(DECAYS, 2):
+        basis = np.array(columns + [np.exp(-(grid - start) / first), np.exp(-(grid - start) / second)]).T
+        weights = np.linalg.lstsq(basis, averaged, rcond=None)[0]
+        residual = float(np.sum((basis @ weights - averaged) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, weights)
+    weights = best[1]
+    # the period mean scales the tone by sinc(f T) and delays it by T/2
+    response = np.sinc(freq * period) * np.exp(-1j * np.pi * freq * period)
+    return complex(weights[1], -weights[2]) / response
+
+
 def db(ratio):
     if ratio <= 0 or not math.isfinite(ratio):
         raise MeasureError(f"db: ratio {ratio} is not positive")
@@ -120,7 +187,8 @@ def phase_error(first, second, expected_deg):
 
 # receiver benches
 
-WINDOW = (100e-9, 200e-9)
+# 40 ns of settling, the fit taking up what is left of it, and one period of the 10 MHz offset
+WINDOW = (40e-9, 140e-9)
 OFFSET = 10e6
 OUTPUTS = ("out1", "out2", "out3")
 STAGE1 = ("xrx.va", "xrx.vb", "xrx.vc")
@@ -151,10 +219,18 @@ def read_params(path):
     return params
 
 
-def differential_tone(data, node, freq, path):
-    time = column(data, "time", path)
-    signal = column(data, f"v({node}p)", path) - column(data, f"v({node}n)", path)
-    return tone(time, signal, freq, *WINDOW)
+def differential(data, node, path):
+    return column(data, "time", path), column(data, f"v({node}p)", path) - column(data, f"v({node}n)", path)
+
+
+def rf_tone(data, freq, path):
+    """The tone at the RF pins, by the single-bin DFT over the window."""
+    return tone(*differential(data, "rf", path), freq, *WINDOW)
+
+
+def baseband_tone(data, node, flo, path):
+    """The tone at the offset on a baseband node pair, fitted over the window."""
+    return settled_tone(*differential(data, node, path), OFFSET, *WINDOW, 1 / flo)
 
 
 def receive_figures(folder):
@@ -166,9 +242,9 @@ def receive_figures(folder):
     fund = read_wrdata(files["fund"])
     third = read_wrdata(files["third"])
 
-    rf_fund = differential_tone(fund, "rf", flo + OFFSET, files["fund"])
-    out_fund = {name: differential_tone(fund, name, OFFSET, files["fund"]) for name in OUTPUTS + STAGE1}
-    out_third = {name: differential_tone(third, name, OFFSET, files["third"]) for name in OUTPUTS + STAGE1}
+    rf_fund = rf_tone(fund, flo + OFFSET, files["fund"])
+    out_fund = {name: baseband_tone(fund, name, flo, files["fund"]) for name in OUTPUTS + STAGE1}
+    out_third = {name: baseband_tone(third, name, flo, files["third"]) for name in OUTPUTS + STAGE1}
 
     figures = {}
     gains = {name: db(abs(out_fund[name]) / abs(rf_fund)) for name in OUTPUTS}
@@ -194,13 +270,14 @@ def receive_figures(folder):
 
 
 def blocker_figures(folder):
+    flo = read_params(os.path.join(folder, "blocker_params.txt"))["flo"]
     files = {name: os.path.join(folder, f"blocker_{name}.txt") for name in ("clean", "blocked")}
     clean = read_wrdata(files["clean"])
     blocked = read_wrdata(files["blocked"])
     drops = {}
     for name in OUTPUTS:
-        before = abs(differential_tone(clean, name, OFFSET, files["clean"]))
-        after = abs(differential_tone(blocked, name, OFFSET, files["blocked"]))
+        before = abs(baseband_tone(clean, name, flo, files["clean"]))
+        after = abs(baseband_tone(blocked, name, flo, files["blocked"]))
         drops[name] = db(before) - db(after)
     return {"desense_db": worst(drops, "max")[1]}
 

@@ -144,6 +144,8 @@ def flat_core(lines):
     a common-source device has its gate on the LNA's csg or sinkg nets, a switch has its
     gate on an LO net. Returns None for a core drawn as schematic, whose names tell.
     """
+    if not bench.core_is_flat(lines):
+        return None
     start, end = netlist.subckt_body(lines, "quosix_core")
     devices = {}
     for line in lines[start + 1:end]:
@@ -151,8 +153,6 @@ def flat_core(lines):
         if not tokens or tokens[0].startswith(("*", ".")):
             continue
         nodes, model = netlist.element_nodes(tokens)
-        if model == "quosix_lna":
-            return None
         nets = [tokens[index] for index in nodes]
         if model == "rppd":
             label = "lna_return" if RF_PINS & set(nets[:2]) and "vss" in nets[:2] else "lna_other"

@@ -55,12 +55,11 @@ def loops(lines):
 def lna_loops(lines, core_path):
     """The LNA loops, inside each quosix_lna of a schematic core, or on the flat nets of the
     extracted core, where the net cmc of LNA instance xlna1 is named xlna1_cmc."""
-    try:
-        lnas = instances_of(lines, "quosix_core", "quosix_lna")
-    except NetlistError:
+    if bench.core_is_flat(lines):
         flat = instances_of(bench.schematic_lines("quosix_core"), "quosix_core", "quosix_lna")
         return [(figure, "quosix_core", [f"{lna}_{net}" for net in nets], mode, [core_path])
                 for lna in flat for figure, nets, mode in LNA_LOOPS]
+    lnas = instances_of(lines, "quosix_core", "quosix_lna")
     return [(figure, "quosix_lna", nets, mode, [f"{core_path}.{lna}" for lna in lnas])
             for figure, nets, mode in LNA_LOOPS]
 

@@ -76,6 +76,64 @@ def test_window_outside_data():
         measure.tone(time, value, 10e6, 100e-9, 200e-9)
 
 
+# tone fitted in a settling window
+
+def settling(amplitude, phase, decay=0.0, tau=16e-9, ripple=0.0, points=60001, stop=140e-9):
+    """A 10 MHz tone with a start-up decay and LO ripple at 1, 3 and 5 GHz, on uneven steps."""
+    stretch = np.linspace(0, 1, points)
+    time = stop * (stretch + 0.02 * np.sin(2 * np.pi * 7 * stretch) / (2 * np.pi * 7))
+    value = (amplitude * np.cos(2 * np.pi * 10e6 * time + phase) + decay * np.exp(-time / tau)
+             + ripple * sum(np.cos(2 * np.pi * k * 1e9 * time) / k for k in (1, 3, 5)) + 0.3e-3)
+    return time, value
+
+
+def test_settled_tone_exact_on_a_clean_tone():
+    time, value = settling(0.0123, 0.7)
+    result = measure.settled_tone(time, value, 10e6, 40e-9, 140e-9, 1e-9)
+    assert abs(result) == pytest.approx(0.0123, rel=1e-5)
+    assert np.angle(result) == pytest.approx(0.7, abs=1e-5)
+
+
+def test_settled_tone_takes_up_the_decay_that_the_dft_reads():
+    # a start-up decay 100 times the tone, 16 ns, and LO ripple 50 times the tone
+    time, value = settling(1e-4, -2.0, decay=1e-2, ripple=5e-3)
+    fitted = measure.settled_tone(time, value, 10e6, 40e-9, 140e-9, 1e-9)
+    plain = measure.tone(time, value, 10e6, 40e-9, 140e-9)
+    assert abs(fitted) == pytest.approx(1e-4, rel=1e-3)
+    assert np.angle(fitted) == pytest.approx(-2.0, abs=1e-3)
+    assert abs(abs(plain) / 1e-4 - 1) > 0.5
+
+
+def test_settled_tone_rejects_the_offset_harmonics():
+    time, value = settling(0.5, 0.0)
+    value = value + 3.0 * np.cos(2 * np.pi * 40e6 * time + 1) + 0.2 * np.cos(2 * np.pi * 20e6 * time)
+    result = measure.settled_tone(time, value, 10e6, 40e-9, 140e-9, 1e-9)
+    assert abs(result) == pytest.approx(0.5, rel=1e-5)
+
+
+def test_settled_tone_catches_a_factor_two_and_a_sign():
+    time, value = settling(1.0, 0.3)
+    single = measure.settled_tone(time, value, 10e6, 40e-9, 140e-9, 1e-9)
+    double = measure.settled_tone(time, 2 * value, 10e6, 40e-9, 140e-9, 1e-9)
+    negative = measure.settled_tone(time, -value, 10e6, 40e-9, 140e-9, 1e-9)
+    assert abs(double / single - 2) < 1e-6
+    assert abs(single + negative) < 1e-6
+
+
+@pytest.mark.parametrize("start, stop, period", [(40e-9, 135e-9, 1e-9), (0.5e-9, 100.5e-9, 1e-9),
+                                                 (40e-9, 140e-9, 0.0), (60e-9, 160e-9, 1e-9)])
+def test_settled_tone_refuses_a_bad_window(start, stop, period):
+    time, value = settling(1.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_tone(time, value, 10e6, start, stop, period)
+
+
+def test_settled_tone_refuses_unequal_lengths():
+    time, value = settling(1.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_tone(time, value[:-1], 10e6, 40e-9, 140e-9, 1e-9)
+
+
 def test_phase_error_wraps():
     first = complex(1, 0)
     second = np.exp(1j * math.radians(59.0))
