@@ -16,7 +16,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-let tstep = 1/(40*flo)
+* steps of at most a hundredth of the LO period, as in the receive bench's tone run
+let tstep = 1/(100*flo)
 echo "flo = $&flo" > blocker_params.txt
 save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n)
 

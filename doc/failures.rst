@@ -211,11 +211,69 @@ With the LO driver's second stage in stripe groups, the receive run at tt with n
 devices read an HR3 of 53.2 dB, where the same circuit had read 105 dB before the split and
 reads 83 to 117 dB at the other corners. The same deck with gear integration (reltol of
 1e-3) reads 103.1 dB, with the same gain to 0.001 dB, so the trapezoidal integration sets a
-floor near 53 dB at tt that depends on where its time steps fall on the LO edges. The rows
-are met through it, and the floor can only lower the figures.
-Not fixed: gear takes about half as long again per run, which would put the whole run over
-its bound of 60 minutes. It stands in the pending list.
+floor near 53 dB at tt that depends on where its time steps fall on the LO edges. A floor
+adds to a mismatch residue as a vector, so it can hide a failing sample as well as a
+passing one.
+Fix: damped trapezoidal integration (``xmu=0.45`` in the spice options of every
+simulation), with KLU in the transient decks. The same deck then reads 102.5 dB at tt
+(README, CPU time). Gear was not taken because it costs about 1.5 times as much.
 
+Smooth LO sources in the whole-receiver transients
+--------------------------------------------------
+A pulse source sets a breakpoint at each corner of its edges, and ngspice restarts its step
+after each one, so a quarter of the receive transient's steps were under 5 ps. The LO pulses
+were replaced by smooth periodic windows of time (B sources, tanh edges of the same 20 ps
+from 10 to 90% and the same 50% points, through the same 50 ohm). At tt (damped
+trapezoidal, KLU, 200 ns runs, started by hand on copies of the deck that ``signoff sim``
+wrote for the receive bench, extracted core, after commit 38ef46f) the run took
+630 CPU seconds against 681 s with the pulses, but its nominal HR3 fell from 102.5 to
+57.6 dB with the gain 0.007 dB lower. Gear at reltol of 1e-4 on the same smooth deck read
+86.6 dB. Without breakpoints, each phase's edges fall on other time steps, so the
+integration's error differs from phase to phase and no longer cancels in the summing
+stage; with the pulses every sixth of an LO period has the same 19 steps.
+Fix: the pulses stay (``benches/lo_run.inc``), and the saving came from the settling time
+instead (next entry).
+
+Settling read as tone
+---------------------
+The 200 ns receive runs measured each output by a single-bin DFT over 100 to 200 ns, after
+100 ns of settling. Moving that window earlier in the same runs (the damped runs of the
+previous entry, with pulses) lowered the nominal HR3 by
+5.3 dB for every 10 ns (70.5 dB with 40 ns of settling at tt), and it was still rising at
+100 ns. The tone's own start-up transient is the cause: each first stage carries about
+1 mV of third-harmonic signal at its output (first-stage HR3 of 42 dB), whose start-up
+decays with the 16 ns BB1 pole, and what the summing stage leaves of it at out1 is about
+1 mV at 10 ns and still a few uV at 100 ns, against a steady tone of well under 1 uV. The DFT read
+that tail as tone, so the nominal HR3 of 102.5 dB at tt was itself a settling figure.
+Fix: each baseband tone is fitted over the window (``measure.settled_tone``: mean over one
+LO period, then least squares with a constant, the tone and its harmonics and two decays
+of 5 to 40 ns), which reads 113.8 dB at tt from 40 ns of settling on, so the runs last
+140 ns. The gain moves by 0.003 dB against the DFT of the 200 ns run.
+
+Mismatch samples read through the integration
+---------------------------------------------
+With damped trapezoidal integration at reltol 1e-3 and the steps left to the truncation
+error (at most 25 ps at 1 GHz, 140 ns runs, hand runs as above on the decks that
+``signoff sim`` wrote with two samples), the nominal runs read 113.8 dB at tt, but the two mismatch
+samples at tt read 56.9 and 61.7 dB where gear at reltol 1e-4 on the same decks read 65.2
+and 58.9 dB. The gain at ss_cold and 1.5 GHz was 0.089 dB under gear's. In a nominal run
+every phase sees the same steps, because the pulses' breakpoints restart them at the same
+instants, so the integration's error is the same for every path and cancels; with
+mismatch the steps differ from path to path and the error stays, at about the level of the
+mismatch residue itself. Damped trapezoidal at reltol 1e-4 read 65.0 dB for the first
+sample, at 2.4 times the CPU time.
+Fix: the third-harmonic run takes steps of at most 5 ps, which read 65.2 and 58.8 dB
+(0.04 and 0.09 dB from gear) and a gain within 0.001 dB of gear at tt; the tone run takes
+steps of at most a hundredth of the LO period (within 0.005 dB of gear's gain at tt). At
+10 ps the first sample's third-harmonic run was still 1.2 dB off.
+
+Looser tolerances
+-----------------
+trtol=14 on the 140 ns receive deck at tt (hand runs as above) cut the time points by 9% and the CPU time by
+2%, and read a nominal HR3 of 66.8 dB with the gain 0.05 dB low. chgtol=1e-13 cut the CPU
+time by 13% but moved the gain by 0.02 dB and the supply power by 0.7%, a sign that the
+charges are no longer resolved. abstol=1e-10 with vntol=1e-5 changed nothing. None was
+taken.
 
 Model gain over the transistors' by 1.3 dB
 ------------------------------------------

@@ -19,6 +19,9 @@ from quosix.model import ModelError
 from quosix.modelbench import measure_blocks
 
 TONE = 4.472e-3   # -40 dBm available from 2 x 50 ohm, peak EMF of each half
+# largest steps of the receive bench: a hundredth of the LO period, and 5 ps in the third-harmonic run
+STEPS_PER_PERIOD = 100
+THIRD_STEP = 5e-12
 
 
 def transistor_deck(header, cells, flo, title="QUOSIX agreement: the receiver at one tone", third=False,
@@ -33,14 +36,14 @@ def transistor_deck(header, cells, flo, title="QUOSIX agreement: the receiver at
             raise BenchError(f"the receiver's fixture has {len(found)} lines {name}")
         fixture[found[0]] = line
     signals = " ".join(["v(rfp)", "v(rfn)"] + [f"v({name}{side})" for name in measure.OUTPUTS for side in "pn"])
-    step = f"{1 / (40 * flo):.6e}"
+    step = f"{1 / (STEPS_PER_PERIOD * flo):.6e}"
     stop = f"{measure.WINDOW[1]:.6e}"
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                f"save {signals}", f"tran {step} {stop} 0 {step}", f"wrdata receiver_fund.txt {signals}"]
     if third:
         f3 = 3 * flo + measure.OFFSET
         control += [f"alter @vsp[sin] = [ 0 {TONE} {f3:.6e} ]", f"alter @vsn[sin] = [ 0 {-TONE} {f3:.6e} ]",
-                    f"tran {step} {stop} 0 {step}", f"wrdata receiver_third.txt {signals}"]
+                    f"tran {THIRD_STEP:.6e} {stop} 0 {THIRD_STEP:.6e}", f"wrdata receiver_third.txt {signals}"]
     return (bench.deck_head(title, header) + [f".option {option}" for option in ("klu",) + tuple(options)]
             + [bench.receiver_text(cells),
                f".param flo={flo:.6e} frf={flo + measure.OFFSET:.6e} vhalf={TONE} fblk=1e9 vblk=0"]

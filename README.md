@@ -90,8 +90,9 @@ neighbouring phase's LO line in the layout alone, and LVS fails on the core. The
 are listed in `signoff/pending`, which `make test` prints.
 
 The LO drivers (row commands, `signoff sim signoff/quosix.toml lodrv --corner ss_cold
---samples 2`) reach the full rail, stay above 0.9 V for 72 ps of the 111 ps slot at
-ss_cold, and keep the turn-off sigma per mixer path at 0.24 to 0.26 ps there, against the
+--samples 2`, schematic drivers on the extracted LO line load) reach the full rail, stay
+for 86 ps of the 111 ps slot above 0.77 V, the gate voltage at which the switch reaches its
+threshold at ss_cold, and keep the turn-off sigma per mixer path at 0.24 to 0.26 ps there, against the
 plan's budget of 0.3 ps. The first-cut driver read 0.78 ps in the same bench. At the
 crossed corners (`doc/corners.rst`) the turn-off sigma is at most 0.29 ps and the
 four-sigma gap at least 0.9 ps.
@@ -99,13 +100,13 @@ four-sigma gap at least 0.9 ps.
 ## Commands
 
 ```
-make          # the receiver at tt, nominal devices: gain, HR3, phases and power
+make          # the receive bench at tt, nominal devices, on the extracted core: gain, HR3, phases and power
 make test     # pytest, then the core's layout and extraction, signoff run on every configuration, signoff/pending
 make layout   # the core's GDS (build/layout/quosix_core.gds) from layout/core.py
 make extract  # the core extracted by Magic (C only), its stripes merged for the receiver's benches
 make routes   # the route resistance of every mixer path, from the drawn geometry
 make corners  # every block's shortest bench at the crossed corners (benches/crossed.toml), outside CI
-make cputime  # the CPU time of the whole-receiver transients (see below)
+make cputime  # CPU seconds per whole-receiver transient; BEFORE=DIR runs an older tree beside it (see below)
 make datasheet   # the datasheet's plots and row tables in doc/, from the runs that make test left
 make modelcheck  # the model against the transistors with one LO edge moved alone (doc/model.rst)
 ```
@@ -165,21 +166,25 @@ extracted LO line capacitances and route resistances. No GDS or extraction is co
 
 Benches are in `benches/` and run through `signoff`, which supplies the models of each
 corner, the mismatch draws and the cells. The receiver's testbench (`fixture_rx.inc`) feeds
-the RF pins from 2 x 50 ohm through a DC block, the LO inputs from 25 ps pulses through
-50 ohm, and loads each summing output with 2 pF per side.
+the RF pins from 2 x 50 ohm through a DC block and the LO inputs through 50 ohm, and loads
+each summing output with 2 pF per side. The transient benches drive the LO inputs with
+25 ps pulses (`lo_run.inc`) and solve with KLU; the static ones hold them at DC
+(`lo_static.inc`). Every simulation uses damped trapezoidal integration (xmu 0.45) at
+reltol 1e-3. `benches/receiver.toml` describes the cells and benches once for
+`signoff/quosix.toml` and the crossed corners of `benches/crossed.toml`.
 
 | Bench | What it does |
 |---|---|
-| receive | two 200 ns transients at -40 dBm (tone at fLO+10 MHz, then at 3fLO+10 MHz), single-bin DFT over 100 to 200 ns in `quosix/measure.py`: gain from the RF pins, HR3 and first-stage HR3 (worst output), phase error, supply power |
-| blocker | -60 dBm tone at fLO+10 MHz without and with a -20 dBm blocker at 3fLO+40 MHz |
+| receive | two 140 ns transients at -40 dBm (tone at fLO+10 MHz, then at 3fLO+10 MHz); each baseband tone fitted over 40 to 140 ns and the RF pins' tone by a single-bin DFT over the same window (`quosix/measure.py`, see CPU time): gain from the RF pins, HR3 and first-stage HR3 (worst output), phase error, supply power |
+| blocker | -60 dBm tone at fLO+10 MHz without and with a -20 dBm blocker at 3fLO+40 MHz, two 140 ns transients measured as in receive |
 | s11 | 100 ns with the LO running, tone at fLO+20 MHz, impedance over 50 to 100 ns |
 | stability | every loop by Tian's method on a probed copy of the netlist, all phases low and lo1p high, every instance (`quosix/stability.py`) |
 | startup | LO idle: supply and iref ramped together, iref 1 us late, and every OTA output starting at vdd |
 | nf | noise figure estimate from .noise with a static LO, folded with the effective LO's Fourier coefficients (`quosix/nf.py`) |
-| lodrv | 50 LO driver copies with their own mismatch draws, each on four switches and the core's LO line, at 1.5 GHz: every switch timed by its own drain current at the corner's threshold (channel at 0.25 V), turn-off and turn-on sigma per mixer path, gap to the next phase (mean, mean less four sigma), edges, gate amplitude, time above 0.9 V |
+| lodrv | 50 LO driver copies with their own mismatch draws, each on four switches and the core's LO line, at 1.5 GHz: every switch timed by its own drain current at the corner's threshold (channel at 0.25 V), turn-off and turn-on sigma per mixer path, gap to the next phase (mean, mean less four sigma), edges, gate amplitude, time above the gate voltage at which the nominal switch reaches its threshold; a switch that never crosses its threshold stops the deck |
 | phases | the receiver with each LO phase held high in turn, AC at 1 GHz: the signal at each BB1 input against the plan's phase map, as the worst departure in units of one path |
 | model | the receiver model (`quosix/model.py`, `doc/model.rst`) on block Monte Carlo decks at the corner, with the kit's mismatch sections: the LO driver bench's 50 drivers (each switch's turn-on and turn-off), 20 extracted cores with their BB1 stages (every mixer path's current per RF volt at fLO and 3fLO, one phase held high at a time), 20 BB1 and SUM copies; 1,000 drawn receivers, HR3 of the worst output at the 1st percentile at nine LO frequencies from 0.5 to 1.5 GHz |
-| agreement | at the row's fLO, one whole-receiver transient (tone at fLO+10 MHz) against the model on nominal blocks of the same corner: the largest gain difference of the three outputs |
+| agreement | at the row's fLO, one whole-receiver transient as in receive (tone at fLO+10 MHz) against the model on nominal blocks of the same corner: the largest gain difference of the three outputs |
 | edges | (no row, `make modelcheck`) the receiver with the lo2p pulse's turn-on or turn-off moved alone, two transients with gear integration, against the model fed the same edges |
 | core | (`signoff/core.toml`) the extracted core alone with lo1p held high, loaded by the three BB1 stages and fed by the bias block: current into BB1 A per volt across the RF pins at 1 GHz |
 
