@@ -1,9 +1,10 @@
 """Command bench `agreement`: the model's conversion gain against the transistor receiver.
 
 At the corner and the LO frequency that signoff sets (.param flo), it runs the whole
-receiver with a -40 dBm tone at fLO + 10 MHz (one transient as long as the receive bench's,
-with its LO sources, solver and tone measurement), and the model with the blocks' nominal figures from the same corner
-(one core with its BB1 stages, one baseband copy, the LO driver bench's switch instants).
+receiver with a -40 dBm tone at fLO + 10 MHz (one transient with the receive bench's length,
+LO sources, solver and tone measurement), and the model with the blocks' nominal figures
+from the same corner (one core with its BB1 stages, one baseband copy, the LO driver bench's
+switch instants).
 It prints the largest difference of the three outputs' gains, in dB.
 """
 

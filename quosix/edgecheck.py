@@ -23,7 +23,7 @@ from quosix.model import ModelError
 from quosix.modelbench import measure_blocks
 
 PHASE = 1          # lo2p, in time order
-SOURCE = "vlo2p s2p 0 pulse(0 {{vdd}} {{1*tlo/6+{on:.6e}}} 25p 25p {{tlo/6-25p+{off:.6e}-{on:.6e}}} {{tlo}})"
+PULSE = "vlo2p s2p 0 pulse(0 {{vdd}} {{1*tlo/6+{on:.6e}}} 25p 25p {{tlo/6-25p+{off:.6e}-{on:.6e}}} {{tlo}})"
 
 
 def parameter(name, default):
@@ -51,7 +51,7 @@ def main():
         shift_off[:, PHASE] = moved_off
         predicted = model.nominal(found, shift_on, shift_off)["hr3"][index]
         other_rule = model.nominal(found, shift_on, shift_off, rule="turn_on")["hr3"][index]
-        line = SOURCE.format(on=moved_on, off=moved_off)
+        line = PULSE.format(on=moved_on, off=moved_off)
         bench.run_ngspice(folder, "receiver", transistor_deck(header, cells, flo, "QUOSIX edge check", third=True,
                                                               lo_lines={"vlo2p": line}, options=("method=gear",)))
         simulated = transistor_hr3(folder, flo)

@@ -230,6 +230,37 @@ def test_receive_known_answer(tmp_path):
     assert figures["power_mw"] == pytest.approx(30.0, rel=1e-9)
 
 
+def write_blocker_run(folder, drops_db, flo=1e9):
+    time = np.linspace(0, 140e-9, 14001)
+    for label, drops in (("clean", {name: 0.0 for name in drops_db}), ("blocked", drops_db)):
+        cols = {"time": time}
+        for name, drop in drops.items():
+            wave = 1e-3 * 10 ** (-drop / 20) / 2 * np.cos(2 * np.pi * 10e6 * time)
+            # the blocker's residue at 40 MHz, which the fit must not take as tone
+            if label == "blocked":
+                wave = wave + 10e-3 * np.cos(2 * np.pi * 40e6 * time)
+            cols[f"v({name}p)"] = 0.25 + wave
+            cols[f"v({name}n)"] = 0.25 - wave
+        with open(os.path.join(folder, f"blocker_{label}.txt"), "w") as handle:
+            handle.write(" ".join(cols) + "\n")
+            for row in zip(*cols.values()):
+                handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    with open(os.path.join(folder, "blocker_params.txt"), "w") as handle:
+        handle.write(f"flo = {flo}\n")
+
+
+def test_blocker_known_answer(tmp_path):
+    write_blocker_run(str(tmp_path), {"out1": 0.1, "out2": 0.7, "out3": 0.3})
+    assert measure.blocker_figures(str(tmp_path))["desense_db"] == pytest.approx(0.7, abs=1e-4)
+
+
+def test_blocker_needs_its_params(tmp_path):
+    write_blocker_run(str(tmp_path), {"out1": 0.1, "out2": 0.7, "out3": 0.3})
+    os.remove(tmp_path / "blocker_params.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.blocker_figures(str(tmp_path))
+
+
 def phases_text(rows):
     lines = ["high = 1.2"]
     for phase, values in rows.items():
