@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete failing cases through
 it, and again later on a second reading of the plan and the specification. The first whole
 receiver was then reviewed as netlists, with its LO driver bench rerun at ss_cold (cases 11
-to 16). This table keeps each case that held, what was changed, and the run that now covers
-it. Commands are run from the project root.
+to 16), and the signed-off receiver once more (case 25). This table keeps each case that
+held, what was changed, and the run that now covers it. Commands are run from the project
+root.
 
 .. list-table::
    :header-rows: 1
@@ -179,4 +180,19 @@ it. Commands are run from the project root.
        stage was split into stripe groups. The input match (stretch) misses at every
        crossing and stands in ``signoff/pending``.
      - ``make corners``
+   * - 25
+     - Trapezoidal integration at reltol 1e-3 reads nominal HR3 of 53.2 dB at tt where gear
+       reads 103.1 dB on the same deck. A floor adds to the mismatch residue as a vector, so
+       it can mask a failing sample as well as a passing one.
+     - hr3 at tt unreliable
+     - Damped trapezoidal integration (xmu 0.45) in every simulation and KLU in the
+       transients; 140 ns runs with each baseband tone fitted over a window that starts
+       after 40 ns; steps of at most 5 ps in the third-harmonic run, because with steps left
+       to the truncation error the two samples at tt read 8.2 and 2.8 dB away from gear. At
+       tt the nominal HR3 reads 113.8 dB (gear 91.9 dB, both above 90 dB), the gain 29.685 dB
+       (gear 29.691 dB), and the samples 65.2 and 58.8 dB (gear 65.2 and 58.9 dB); at ss_cold
+       and 1.5 GHz 116.6 dB and 28.550 dB (gear 117.0 dB and 28.583 dB).
+     - ``signoff sim signoff/quosix.toml receive --corner tt --samples 2`` (and at ss_cold,
+       1.5 GHz) against gear at reltol 1e-4, run by hand on the same 140 ns decks with the
+       steps left to the truncation error, recorded in the README (CPU time)
 

@@ -106,9 +106,11 @@ extracted core, which read 107.4 dB at tt and fLO = 1.5 GHz (worst of the three 
 gain 29.4 dB), where one phase boundary 0.3 ps late would give about 60 dB. That run
 (``signoff sim signoff/quosix.toml receive --corner tt --samples 0 --at flo=1.5e9``) had
 the LO driver before its second stage was split into stripe groups. With the present
-driver the receive run at tt and 1 GHz reads 53.2 dB with the benches' trapezoidal
-integration and 103.1 dB with gear integration on the same deck, so the lower figure is
-the integration's floor (see the README, CPU time).
+driver the receive run at tt and 1 GHz read 53.2 dB with plain trapezoidal integration and
+103.1 dB with gear on the same deck, a floor of the integration. With the damped
+integration, the fitted tone and 5 ps steps in the third-harmonic run it reads 113.8 dB
+(``signoff sim signoff/quosix.toml receive --corner tt --samples 2`` on the tree of commit
+64aa9cd; see the README, CPU time).
 
 Sign-off
 --------

@@ -135,8 +135,8 @@ Checks against the transistors
 receiver as it is, with the lo2p pulse 5 ps longer (its turn-off moved alone), and with the
 lo2p pulse started 5 ps later with the same end (its turn-on moved alone). Each run is the
 receive bench's two transients (tones at fLO + 10 MHz and 3 fLO + 10 MHz, -40 dBm) on the
-extracted core, with gear integration, since the receive bench's trapezoidal integration
-sets a floor near 53 dB of HR3 at tt. The model takes the blocks' nominal figures at ss_cold
+extracted core, with gear integration, since the receive bench's plain trapezoidal
+integration of the time set a floor near 53 dB of HR3 at tt. The model takes the blocks' nominal figures at ss_cold
 (one core, one baseband copy, the LO driver bench's instants) and the same 5 ps on both
 switch instants of lo2p's driver; it also prints its figure under the set-aside rule
 (each window from its own turn-on). The mean gap between phases at ss_cold is 23.3 ps, so

@@ -122,11 +122,13 @@ def plot_nf(spec, path):
 
 
 def load_rows(config):
+    """The [[spec]] rows of a configuration and of the files it includes (one or a list)."""
     with open(config, "rb") as handle:
         data = tomllib.load(handle)
+    included = data.get("include", [])
     rows = []
-    if "include" in data:
-        rows += load_rows(data["include"])
+    for path in [included] if isinstance(included, str) else included:
+        rows += load_rows(path)
     return rows + data.get("spec", [])
 
 

@@ -23,9 +23,11 @@ gain mismatch leaves of the third harmonic in the first stage. The ADC is off-ch
 ## Results
 
 Every figure below comes from one `make test` (`.ci/run` in a fresh clone of commit
-5d0bd69, with `HOME` empty), which runs `signoff run` on `signoff/core.toml` and on
-`signoff/quosix.toml`; both ended SIGNOFF PASS. The runs of commits 3cddebc and b7bac88,
-made the same way, read every figure of both values.csv files the same. The datasheet
+f30067e, with `HOME` empty), which runs `signoff run` on `signoff/core.toml` and on
+`signoff/quosix.toml`; both ended SIGNOFF PASS. The hr3_model, nf, stability, start-up, LO
+driver and phase-map rows read as in the earlier runs of 5d0bd69 to b7bac88; the receive,
+blocker, agreement and s11 rows come from the shorter, damped transients with the fitted
+tone (see CPU time). The datasheet
 (`doc/datasheet.rst`) gives every row with its source and the command that repeats it, and
 the main curves. The receiver's rows simulate the drawn core as extracted (C only,
 `make extract`) and the other blocks as schematic with estimated wire loads, at the four
@@ -36,15 +38,15 @@ Rows at fLO = 1 GHz unless stated.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| function_tt: HR3, nominal devices | at least 40 dB | 53.2 dB | tt | extracted core |
-| function: HR3, nominal devices | at least 40 dB | 53.2 dB | tt (83.1 to 116.6 dB elsewhere) | extracted core |
-| hr3: HR3, two fixed-seed mismatch samples | at least 40 dB | 50.9 dB | tt, sample 2 | extracted core |
+| function_tt: HR3, nominal devices | at least 40 dB | 113.7 dB | tt | extracted core |
+| function: HR3, nominal devices | at least 40 dB | 113.4 dB | ss_hot (113.7 to 118.6 dB elsewhere) | extracted core |
+| hr3: HR3, two fixed-seed mismatch samples | at least 40 dB | 57.2 dB | ss_hot, sample 2 (57.5 to 66.2 dB elsewhere) | extracted core |
 | hr3_model: HR3 at the 1st percentile of 1,000 drawn receivers, 0.5 to 1.5 GHz | at least 40 dB | 45.1 dB (95% bounds 44.4 to 45.8) | ss_hot, 1.5 GHz (45.4 to 48.5 dB elsewhere) | model on block Monte Carlo runs (extracted core) |
 | gain: conversion gain, RF pins to summing outputs | at least 25 dB | 27.4 dB | ss_hot | extracted core |
 | nf: DSB noise figure at 4 MHz | at most 9 dB | 5.73 dB | ss_hot | estimate from .noise, extracted core |
-| blocker: desensitisation | at most 1 dB | 0.08 dB | ss_cold | extracted core |
+| blocker: desensitisation | at most 1 dB | 0.02 dB | ss_cold | extracted core |
 | power, with the LO drivers | at most 44 mW | 35.6 mW | tt | extracted core |
-| agreement: model gain against the transistor receiver, 0.5, 1 and 1.5 GHz | at most 1 dB | 0.67 dB | tt, 1.5 GHz (0.18 and 0.48 dB) | model and extracted core |
+| agreement: model gain against the transistor receiver, 0.5, 1 and 1.5 GHz | at most 1 dB | 0.67 dB | tt, 1.5 GHz (0.17 and 0.47 dB) | model and extracted core |
 | s11 (stretch), 0.5, 1 and 1.5 GHz | at most -10 dB | -8.2 dB, missed | ss_hot, 1.5 GHz | extracted core |
 | nf_typ (stretch) | at most 7 dB | 5.62 dB | tt | estimate from .noise, extracted core |
 | pm_bb1_dm | at least 45 deg | 79.8 deg | ff_cold | extracted core |
@@ -68,14 +70,16 @@ LO drivers' turn-off skew (0.22 to 0.28 ps); the model's first-stage HR3 at the 
 percentile is 24 to 27 dB, from an LNA-pair gain mismatch of 2.9 to 4.0% at 3fLO, which the
 summing stage cancels. The model is 2.4 dB pessimistic against the transistors with one
 turn-off moved by 5 ps, and misses a smaller turn-on effect (`doc/model.rst`, pending).
-The nominal HR3 varies from 53 to 117 dB over the corners with the same circuit. At tt a
-gear run of the same deck reads 103.1 dB, so at that level the figure shows the
-trapezoidal integration, not the circuit (see CPU time).
+The nominal HR3 reads 113 to 119 dB at every corner. At that level it shows the
+integration rather than the circuit (gear at reltol 1e-4 reads 91.9 dB at tt), but it is
+clear of the rows by far, and the mismatch samples read within 0.1 dB of gear (see CPU
+time). The commit before read 53.2 dB at tt through a floor of plain trapezoidal
+integration, and its worse sample there 50.9 dB.
 
 Other figures of the same runs: gain 29.7 dB at tt (27.4 to 31.6 dB over the corners),
-first-stage HR3 (at the BB1 outputs) 33 to 46 dB, output phase error at most 0.75 degrees,
-supply power 43.5 mW at ff_cold, s11 of -13.6, -11.2 and -9.1 dB at 0.5, 1 and 1.5 GHz at
-tt, and the noise factor at tt split as source 1.03, LNA common-source inverters 1.65,
+first-stage HR3 (at the BB1 outputs) 33 to 46 dB, output phase error at most 0.68 degrees,
+supply power 43.6 mW at ff_cold (44.1 mW in one mismatch sample there; the power row is at
+tt), s11 of -13.6, -11.2 and -9.1 dB at 0.5, 1 and 1.5 GHz at tt, and the noise factor at tt split as source 1.03, LNA common-source inverters 1.65,
 common-gate devices 0.27, DC returns 0.16, switches 0.08 and baseband stages 0.43. The core
 alone (`signoff/core.toml`) passes DRC and LVS and reads gm_a of 16.9 to 24.0 mS.
 
@@ -195,11 +199,60 @@ from .noise and is labelled as one.
 ## CPU time
 
 The plan aims at 30 minutes for a whole `make test` on 8 cores and bounds it at 60. The
-receive and blocker benches (16 runs of two whole-receiver transients each) set it: with
-eight running together, one run takes 17 to 20 minutes of wall time, so they fill two waves,
-and the model, agreement, s11, stability, noise, start-up, LO driver and phase-map runs fill
-the rest. The planted faults rerun their rows after all rows have run; the LO driver fault
-reruns the model at four corners, about 4.5 minutes.
+whole-receiver transients of the receive, blocker and agreement benches set it. Each lasts
+140 ns: 40 ns of settling and one period of the 10 MHz offset. Over that window each
+baseband tone is fitted rather than read by a DFT (`measure.settled_tone`): the signal is
+averaged over one LO period, which removes the LO and all its harmonics, and then solved by
+least squares for a constant, the tone and its first five harmonics, and two decays with
+time constants from 5 to 40 ns, keeping the pair that leaves the least residual. The decays
+take up the tones' start-up transient, which falls with the 16 ns BB1 pole and which the
+DFT of the earlier 200 ns runs had read as part of the third-harmonic tone
+(`doc/failures.rst`, "Settling read as tone"). Every simulation uses damped trapezoidal
+integration (xmu 0.45) at reltol 1e-3, and the transients solve with KLU. The tone runs
+take steps of at most a hundredth of the LO period and the third-harmonic run steps of at
+most 5 ps, because a mismatch sample's residue rests on the timing of every switch edge.
+
+Side by side with the commit before this work (`make cputime BEFORE=DIR`, DIR a worktree of
+38ef46f with its core extracted, both trees at once with other simulations on the machine,
+CPU seconds per whole-receiver transient, nominal devices, extracted core):
+
+| Case | 38ef46f: 200 ns, trapezoidal, DFT | this tree | Ratio |
+|---|---|---|---|
+| tt, fLO = 1 GHz | 524 | 368 | 0.70 |
+| ss_cold, fLO = 1.5 GHz | 508 | 443 | 0.87 |
+
+That misses the aim of 0.55, and the item stands in `signoff/pending`. Damped integration,
+KLU and the 140 ns runs alone reached 0.50 and 0.65 in the same kind of run, but with the
+steps left to the truncation error the mismatch samples read up to 8.2 dB away from gear;
+the 5 ps steps of the third-harmonic run cost most of the saving back.
+
+The accuracy was checked against gear integration at reltol 1e-4, run by hand on copies of
+the decks that `signoff sim` wrote (the 140 ns decks with the steps left to the truncation
+error, at most a fortieth of the LO period; same figures, gain and HR3 of the worst
+output):
+
+| Case | This tree: gain, HR3 | Gear at reltol 1e-4: gain, HR3 |
+|---|---|---|
+| tt, nominal | 29.685 dB, 113.8 dB | 29.691 dB, 91.9 dB |
+| tt, sample 1 | 29.846 dB, 65.2 dB | 29.851 dB, 65.2 dB |
+| tt, sample 2 | 29.726 dB, 58.8 dB | 29.731 dB, 58.9 dB |
+| ss_cold, fLO = 1.5 GHz, nominal | 28.550 dB, 116.6 dB | 28.583 dB, 117.0 dB |
+
+The gains agree within 0.033 dB, the samples' HR3 within 0.1 dB, and the nominal HR3 is
+above 90 dB in both at tt. The figures of this tree come from `signoff sim
+signoff/quosix.toml receive --corner tt --samples 2` and `--corner ss_cold --at flo=1.5e9`
+on the tree of commit 64aa9cd, and so do the CPU times above. Gear reads the nominal HR3 at tt lower than the damped integration; at
+that level both are at their numerical floor, and no row comes near it. The commit before
+read 53.2 dB there with plain trapezoidal integration, and the worse of its two samples at
+tt read 50.9 dB through that floor.
+
+The shared settings hold the other benches' figures: at the same corner and on the same
+machine, the start-up bench reads the same three errors at ss_cold to 0.03 uV, the
+stability and noise benches and the phase map (now on static LO sources) every figure at tt
+to the printed digit, s11 at ss_hot and 1.5 GHz -8.169 dB against -8.165 dB, and the LO
+driver bench 0.256 and 0.239 ps of turn-off sigma at ss_cold (0.256 ps before, worse
+sample). Smooth LO sources without breakpoints and looser tolerances were tried and not
+taken (`doc/failures.rst`).
 
 | Run (`.ci/run`, fresh clone, `HOME` empty) | Wall time | CPU minutes |
 |---|---|---|
@@ -207,51 +260,15 @@ reruns the model at four corners, about 4.5 minutes.
 | 5d0bd69, with the model (three other simulations on the machine for its first 22 minutes) | 64 min 47 s | 420 |
 | 3cddebc, the same benches, machine to itself | 61 min 53 s | 433 |
 | b7bac88, stability and noise from nodesets, machine to itself | 49 min 10 s | 354 |
+| f30067e, damped 140 ns transients with the fitted tone, machine to itself | 35 min 37 s | 255 |
 
-The run of 3cddebc went over the bound. Its last row was the stability bench at ff_cold,
-7.8 minutes alone at the end, because each of its AC runs with lo1p held high found its
-operating point by gmin stepping (10 s a run). The stability and noise benches now start
-each analysis from the first operating point's node voltages (`.nodeset`), which read the
-same figures to the last printed digit at tt and ff_cold (stability) and at ss_hot (noise),
-in 1.1 minutes instead of 7.8 (stability, ff_cold) and 1.3 instead of 2.2 (noise, ss_hot).
-The run of b7bac88 (cloned under its first message, the same tree) read every figure of
-values.csv as the two runs before it, in 49 minutes. That saving is larger than the
-stability and noise benches' own (about 17 CPU minutes): the same receive, blocker and s11
-runs took 287 CPU minutes there against 343 in the run of 3cddebc, so the machine's speed
-moved by about 20% between runs of the same commands, and a run near 60 minutes can happen
-again.
-
-One whole-receiver transient (200 ns: 100 ns of settling and one 10 MHz period, nominal
-devices, one thread) was timed under `/usr/bin/time` with other simulations on the machine:
-
-| Case | Core | CPU seconds per run | per transient |
-|---|---|---|---|
-| tt, fLO = 1 GHz | schematic, first cut | 583 | 291 |
-| ss_cold, fLO = 1.5 GHz | schematic, first cut | 697 | 349 |
-| tt, fLO = 1 GHz | extracted | 962 | 481 |
-| tt, fLO = 1.5 GHz | extracted | 899 | 450 |
-
-The plan's cap of 4 CPU minutes (240 s) per transient is exceeded. On the first 30 ns of
-the same deck at tt, the extracted core took 150 CPU seconds against 115 s for the
-schematic core, with the matrix factorisation at 30 s against 12 s because of the
-extraction's 948 wiring capacitors. The LO driver's stripe groups cost nothing
-measurable there (116 s with the first-cut driver). Device evaluation is still most of the
-time. `make cputime` repeats the measurement through the sign-off tool.
-
-A shorter settling time was tried on four receive runs of the first pass at the crossed
-corners (schematic core), by taking the DFT window of the same 200 ns runs earlier. With 70 ns of settling the gain stays within
-0.02 dB of the 100 ns figure, but the nominal HR3, at 69 to 104 dB, moves by up to 16 dB,
-which is over the 0.5 dB that such a change must hold, so the receive runs keep 200 ns.
-
-The transients use trapezoidal integration with reltol of 1e-3. On an earlier cut of the
-receiver at tt, the six gains of such a run agreed with a gear run at reltol of 1e-4
-within 0.001 dB. The nominal HR3 is not as robust: with the present receiver the receive
-run at tt reads 53.2 dB, while the same deck with gear integration (reltol of 1e-3, run by
-hand on a copy of the run's deck) reads 103.1 dB with the same gain (29.682 dB). At that
-level the trapezoidal figure is a floor set by the integration, not by the circuit. It is
-pessimistic for the rows, but the two hr3 samples at tt (51 dB) may be read through it.
-Gear takes about half as long again, which would put `make test` over its bound, so the
-item stands in `signoff/pending`.
+The run of f30067e is still over the aim of 30 minutes, and stands with the transients in
+`signoff/pending`. The run of 3cddebc went over the bound: its last row, the stability bench at ff_cold, found
+each operating point by gmin stepping, and the stability and noise benches now start every
+analysis from the first operating point's node voltages (`.nodeset`), with the same figures.
+The same receive, blocker and s11 runs took 287 CPU minutes in the run of b7bac88 and 343 in
+that of 3cddebc, so the machine's speed moves by about 20% between runs of the same
+commands.
 
 ## Packages
 
