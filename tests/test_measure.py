@@ -189,6 +189,14 @@ def test_command_fails_on_missing_folder(capsys):
 
 # receive figures on a synthetic run with a known answer
 
+def write_columns(path, cols):
+    """A file as ngspice's wrdata writes it with wr_singlescale and wr_vecnames set."""
+    with open(path, "w") as handle:
+        handle.write(" ".join(cols) + "\n")
+        for row in zip(*cols.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
 def write_run(folder, out_fund, out_third, rf_amplitude, flo=1e9):
     time = np.linspace(0, 200e-9, 20001)
     frf = flo + 10e6
@@ -204,11 +212,7 @@ def write_run(folder, out_fund, out_third, rf_amplitude, flo=1e9):
         return cols
 
     for label, outputs, rf in (("fund", out_fund, rf_amplitude), ("third", out_third, rf_amplitude)):
-        cols = columns(outputs, rf)
-        with open(os.path.join(folder, f"receive_{label}.txt"), "w") as handle:
-            handle.write(" ".join(cols) + "\n")
-            for row in zip(*cols.values()):
-                handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+        write_columns(os.path.join(folder, f"receive_{label}.txt"), columns(outputs, rf))
     with open(os.path.join(folder, "receive_params.txt"), "w") as handle:
         handle.write(f"flo = {flo}\nvdd = 1.2\nvsource = 0.00447\n")
 
@@ -241,10 +245,7 @@ def write_blocker_run(folder, drops_db, flo=1e9):
                 wave = wave + 10e-3 * np.cos(2 * np.pi * 40e6 * time)
             cols[f"v({name}p)"] = 0.25 + wave
             cols[f"v({name}n)"] = 0.25 - wave
-        with open(os.path.join(folder, f"blocker_{label}.txt"), "w") as handle:
-            handle.write(" ".join(cols) + "\n")
-            for row in zip(*cols.values()):
-                handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+        write_columns(os.path.join(folder, f"blocker_{label}.txt"), cols)
     with open(os.path.join(folder, "blocker_params.txt"), "w") as handle:
         handle.write(f"flo = {flo}\n")
 
