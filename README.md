@@ -228,8 +228,8 @@ the 5 ps steps of the third-harmonic run cost most of the saving back.
 
 The accuracy was checked against gear integration at reltol 1e-4, run by hand on copies of
 the decks that `signoff sim` wrote (the 140 ns decks with the steps left to the truncation
-error, at most a fortieth of the LO period; same figures, gain and HR3 of the worst
-output):
+error, at most a fortieth of the LO period; at tt nominal the 200 ns deck, read over the
+same window). The figures are the gain and HR3 of the worst output:
 
 | Case | This tree: gain, HR3 | Gear at reltol 1e-4: gain, HR3 |
 |---|---|---|
@@ -241,10 +241,10 @@ output):
 The gains agree within 0.033 dB, the samples' HR3 within 0.1 dB, and the nominal HR3 is
 above 90 dB in both at tt. The figures of this tree come from `signoff sim
 signoff/quosix.toml receive --corner tt --samples 2` and `--corner ss_cold --at flo=1.5e9`
-on the tree of commit 64aa9cd, and so do the CPU times above. Gear reads the nominal HR3 at tt lower than the damped integration; at
-that level both are at their numerical floor, and no row comes near it. The commit before
-read 53.2 dB there with plain trapezoidal integration, and the worse of its two samples at
-tt read 50.9 dB through that floor.
+on the tree of commit 64aa9cd, and so do the CPU times above. Gear reads the nominal HR3 at
+tt lower than the damped integration; at that level both are at their numerical floor, and
+no row comes near it. The commit before read 53.2 dB there with plain trapezoidal
+integration, and the worse of its two samples at tt read 50.9 dB through that floor.
 
 The shared settings hold the other benches' figures: at the same corner and on the same
 machine, the start-up bench reads the same three errors at ss_cold to 0.03 uV, the
@@ -263,9 +263,10 @@ taken (`doc/failures.rst`).
 | f30067e, damped 140 ns transients with the fitted tone, machine to itself | 35 min 37 s | 255 |
 
 The run of f30067e is still over the aim of 30 minutes, and stands with the transients in
-`signoff/pending`. The run of 3cddebc went over the bound: its last row, the stability bench at ff_cold, found
-each operating point by gmin stepping, and the stability and noise benches now start every
-analysis from the first operating point's node voltages (`.nodeset`), with the same figures.
+`signoff/pending`. The run of 3cddebc went over the bound: its last row, the stability
+bench at ff_cold, found each operating point by gmin stepping, and the stability and noise
+benches now start every analysis from the first operating point's node voltages
+(`.nodeset`), with the same figures.
 The same receive, blocker and s11 runs took 287 CPU minutes in the run of b7bac88 and 343 in
 that of 3cddebc, so the machine's speed moves by about 20% between runs of the same
 commands.
