@@ -194,5 +194,6 @@ root.
        and 1.5 GHz 116.6 dB and 28.550 dB (gear 117.0 dB and 28.583 dB).
      - ``signoff sim signoff/quosix.toml receive --corner tt --samples 2`` (and at ss_cold,
        1.5 GHz) against gear at reltol 1e-4, run by hand on the same 140 ns decks with the
-       steps left to the truncation error, recorded in the README (CPU time)
+       steps left to the truncation error (at tt nominal a 200 ns deck read over the same
+       window), recorded in the README (CPU time)
 
