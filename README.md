@@ -261,8 +261,10 @@ taken (`doc/failures.rst`).
 | 3cddebc, the same benches, machine to itself | 61 min 53 s | 433 |
 | b7bac88, stability and noise from nodesets, machine to itself | 49 min 10 s | 354 |
 | f30067e, damped 140 ns transients with the fitted tone, machine to itself | 35 min 37 s | 255 |
+| 7df715f, the same benches (tests and documents changed), machine to itself | 41 min 39 s | 297 |
 
-The run of f30067e is still over the aim of 30 minutes, and stands with the transients in
+The runs of f30067e and 7df715f read every figure of both values.csv files the same, and
+are still over the aim of 30 minutes, which stands with the transients in
 `signoff/pending`. The run of 3cddebc went over the bound: its last row, the stability
 bench at ff_cold, found each operating point by gmin stepping, and the stability and noise
 benches now start every analysis from the first operating point's node voltages
