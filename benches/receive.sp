@@ -17,8 +17,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* Steps of at most a hundredth of the LO period hold the gain within 0.01 dB of gear at
-* reltol 1e-4. The third-harmonic run takes steps of at most 5 ps, because its residue rests
+* Steps of at most a hundredth of the LO period hold the gain within 0.04 dB of gear at
+* reltol 1e-4 (0.006 dB at tt, 0.033 dB at ss_cold and 1.5 GHz). The third-harmonic run takes steps of at most 5 ps, because its residue rests
 * on the timing of every switch edge: with the steps left to the truncation error, a
 * mismatch sample's HR3 moved by up to 8 dB.
 let tstep = 1/(100*flo)
