@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff cputime datasheet modelcheck clean
+.PHONY: all test pytest signoff cputime datasheet modelcheck montecarlo stripes clean
 
 # the receiver at tt, nominal devices
 all: extract
@@ -68,9 +68,9 @@ corners:
 	signoff run benches/crossed.toml
 
 # The model against the transistors at ss_cold and 1.5 GHz: the receiver as it is, with the
-# lo2p pulse made 5 ps longer (its turn-off moved alone), and started 5 ps later (its turn-on
-# moved alone). Three runs of two whole-receiver transients each (gear) go in parallel.
-# Outside CI; see doc/model.rst.
+# lo2p pulse made 5 ps longer, and started 5 ps later with the same end. The model takes the
+# switch instants read in each run. Three runs of two whole-receiver transients each (gear)
+# go in parallel. Outside CI; see doc/model.rst.
 MODELCHECK := none:moved_off=0 off:moved_off=5e-12 on:moved_on=5e-12
 modelcheck: extract
 	mkdir -p build/modelcheck
@@ -83,6 +83,35 @@ modelcheck: extract
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for case in $(MODELCHECK); do name=$${case%%:*}; echo "== $$name"; cat build/modelcheck/$$name.log; done; \
 	exit $$status
+
+# The model's population against the receiver's own Monte Carlo: the receive bench on 20
+# fixed-seed samples at tt with fLO = 1 GHz and at ss_cold with fLO = 1.5 GHz, and the model
+# bench at both corners, all at once on 8 cores (about two hours). Outside CI; see doc/model.rst.
+MONTECARLO := tt:1e9 ss_cold:1.5e9
+montecarlo: extract
+	mkdir -p build/montecarlo
+	@status=0; pids=""; \
+	for point in $(MONTECARLO); do \
+	  corner=$${point%%:*}; flo=$${point#*:}; \
+	  signoff sim signoff/quosix.toml receive --corner $$corner --at flo=$$flo --samples 20 -j 3 \
+	    --out build/montecarlo/receive_$$corner > build/montecarlo/receive_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	  signoff sim signoff/quosix.toml model --corner $$corner \
+	    --out build/montecarlo/model_$$corner > build/montecarlo/model_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	[ $$status = 0 ] || { tail -n 3 build/montecarlo/*.log; exit 1; }
+	$(PYTHON) -m quosix.montecarlo build/montecarlo
+
+# The model bench with each LO driver device written as one instance of the same size and
+# length, in a copy of the tree, at the four corners: the other side of the stripe-group rule.
+# Outside CI; see doc/model.rst.
+stripes: extract
+	rm -rf build/stripes && mkdir -p build/stripes/tree
+	git ls-files -z | xargs -0 cp --parents -t build/stripes/tree
+	mkdir -p build/stripes/tree/build && cp -r build/layout build/extracted build/stripes/tree/build/
+	$(PYTHON) -m quosix.stripes circuits/quosix_lodrv.sp build/stripes/tree/circuits/quosix_lodrv.sp
+	cd build/stripes/tree && signoff sim signoff/quosix.toml model --corner tt,ss_cold,ss_hot,ff_cold -j 4 \
+	  --out ../model | tee ../model.log
 
 # The datasheet's plots and row tables in doc/, from the runs that make test left in build/signoff
 datasheet: doc/layout.png

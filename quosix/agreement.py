@@ -26,17 +26,19 @@ THIRD_STEP = 5e-12
 
 
 def transistor_deck(header, cells, flo, title="QUOSIX agreement: the receiver at one tone", third=False,
-                    lo_lines=None, options=()):
+                    lo_lines=None, options=(), probes=(), extra=(), after=()):
     """The receive bench's fixture, LO sources and transients: a tone at fLO + 10 MHz, and
     with third set a second run at 3 fLO + 10 MHz. lo_lines replaces lines of the fixture
-    by their first word (an LO source moved by a check), and each must be found."""
+    by their first word (an LO source moved by a check), and each must be found. probes are
+    more signals to write, extra more lines of the netlist, after more control lines."""
     fixture = bench.fixture("lo_run.inc")
     for name, line in (lo_lines or {}).items():
         found = [index for index, old in enumerate(fixture) if old.split()[:1] == [name]]
         if len(found) != 1:
             raise BenchError(f"the receiver's fixture has {len(found)} lines {name}")
         fixture[found[0]] = line
-    signals = " ".join(["v(rfp)", "v(rfn)"] + [f"v({name}{side})" for name in measure.OUTPUTS for side in "pn"])
+    signals = " ".join(["v(rfp)", "v(rfn)"] + [f"v({name}{side})" for name in measure.OUTPUTS for side in "pn"]
+                       + list(probes))
     step = f"{1 / (STEPS_PER_PERIOD * flo):.6e}"
     stop = f"{measure.WINDOW[1]:.6e}"
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -48,7 +50,7 @@ def transistor_deck(header, cells, flo, title="QUOSIX agreement: the receiver at
     return (bench.deck_head(title, header) + [f".option {option}" for option in ("klu",) + tuple(options)]
             + [bench.receiver_text(cells),
                f".param flo={flo:.6e} frf={flo + measure.OFFSET:.6e} vhalf={TONE} fblk=1e9 vblk=0"]
-            + fixture + control + [".endc", ".end"])
+            + fixture + list(extra) + control + list(after) + [".endc", ".end"])
 
 
 def output_tones(folder, label, flo, freq):
@@ -74,7 +76,8 @@ def main():
         flo = float(os.environ.get("SIGNOFF_FLO", "nan"))
         if not np.isfinite(flo):
             raise BenchError("SIGNOFF_FLO is not set: the row gives fLO")
-        found, _ = measure_blocks(folder, header, cells, (2, 1, 1), drawn=False)
+        # nominal blocks: how a path's own error splits does not count, so that run is left out
+        found, _, _ = measure_blocks(folder, header, cells, (2, 1, 1), drawn=False, split=False)
         predicted = model_gains(found, flo)
         bench.run_ngspice(folder, "receiver", transistor_deck(header, cells, flo))
         simulated = transistor_gains(folder, flo)

@@ -11,7 +11,8 @@ place of the plain ones; the agreement bench runs one copy on the plain header.
   fed from 2 x 50 ohm, with one LO phase held high at a time. AC at the model's LO
   frequencies and at three times each gives every mixer path's current into its BB1 per
   volt across the RF pins: LNA gain and phase, and the switch on-resistance against the
-  LNA output node.
+  LNA output node. The first phase runs again with a resistor in series with each BB1
+  input, at both, for the impedance around each LNA's output loop.
 - baseband: copies of BB1 (driven by a differential test current, loaded by two summing
   inputs) and of SUM (each input in turn, 2 pF per output side), at the 10 MHz offset.
 """
@@ -227,9 +228,10 @@ def core_control(copies, name="core"):
     lines.append(f"alter v{PHASES[0]} = $&vddval")
     lines += [f"alter @rx{s}{side}_{c}[resistance] = {LOAD_OHM}"
               for c in range(copies) for s in STAGES for side in "pn"]
-    lines.append(f"ac lin {points} {start:.6e} {stop:.6e}")
-    lines += vectors
-    lines.append(f"wrdata {name}_load_fund.txt {names}")
+    for label, factor in (("fund", 1), ("third", 3)):
+        lines.append(f"ac lin {points} {factor * start:.6e} {factor * stop:.6e}")
+        lines += vectors
+        lines.append(f"wrdata {name}_load_{label}.txt {names}")
     lines += [".endc", ".end"]
     return lines
 
@@ -268,18 +270,19 @@ def read_core(folder, copies, name="core"):
             raise BenchError(f"{name}_{PHASES[k]}_{label}: copy {c}: LNA {lna + 1} feeds its stage "
                              f"against the sign of the phase map")
         out[label] = gains
-    # loop impedance: with R in series with each input pin, the differential-mode current
-    # I = (ip - in)/2 sees 2R more, and 1/I grows linearly with it:
+    # loop impedance at fLO and 3 fLO: with R in series with each input pin, the
+    # differential-mode current I = (ip - in)/2 sees 2R more, and 1/I grows linearly with it:
     #     Z_loop = 2R I(R) / (I(0) - I(R))
-    path = os.path.join(folder, f"{name}_load_fund.txt")
-    values = read_sweep(path, FREQUENCIES, [f"y{s}_{c}" for c in range(copies) for s in STAGES])
-    loop = np.zeros((copies, 2, len(FREQUENCIES)), dtype=complex)
-    for c in range(copies):
-        for lna in (0, 1):
-            loaded, free = values[f"y{PATH_MAP[lna][0][0]}_{c}"], out["fund"][c, lna, 0]
-            if np.any(abs(free - loaded) <= 1e-6 * abs(free)):
-                raise BenchError(f"{path}: copy {c}: the series resistors do not change the current")
-            loop[c, lna] = 2 * LOAD_OHM * loaded / (free - loaded)
+    loop = np.zeros((copies, 2, 2, len(FREQUENCIES)), dtype=complex)
+    for h, (label, factor) in enumerate((("fund", 1), ("third", 3))):
+        path = os.path.join(folder, f"{name}_load_{label}.txt")
+        values = read_sweep(path, factor * FREQUENCIES, [f"y{s}_{c}" for c in range(copies) for s in STAGES])
+        for c in range(copies):
+            for lna in (0, 1):
+                loaded, free = values[f"y{PATH_MAP[lna][0][0]}_{c}"], out[label][c, lna, 0]
+                if np.any(abs(free - loaded) <= 1e-6 * abs(free)):
+                    raise BenchError(f"{path}: copy {c}: the series resistors do not change the current")
+                loop[c, h, lna] = 2 * LOAD_OHM * loaded / (free - loaded)
     return out["fund"], out["third"], loop
 
 

@@ -7,25 +7,48 @@ phase (PATH_MAP), and path (l, k) conducts from
     on[l, k]  = k T/6 + d_on[l, k]          off[l, k] = (k+1) T/6 + d_off[l, k]
 
 where d_on and d_off are the switch instants that the lodrv bench measures from the LO
-pulse's edges. The LNA output is a current source: while no path conducts its charge waits
-on the node and goes to the next path, so each path's window on its LNA node starts at the
-previous path's turn-off, or at the middle of the overlap where the two conduct together,
+pulse's edges. A path takes all of its own conduction interval [on, off] and a share of the
+gap before it, [off[l, k-1], on[l, k]]: the LNA charge that waits on the node in the gap goes
+partly to the next path and is partly lost. A moved turn-off costs the next path the share
+s of the move, and a moved turn-on costs its own path the weight w of the move, both measured
+by the model bench's per-path deck at the corner. With B[k] = k T/6 the LO boundary,
 
-    b[l, k] = off[l, k-1]                        if on[l, k] >= off[l, k-1]
-            = (on[l, k] + off[l, k-1]) / 2       otherwise
+    start[l, k] = s off[l, k-1] + w on[l, k] + (1 - s - w) B[k]    if on[l, k] >= off[l, k-1]
+                = (on[l, k] + off[l, k-1]) / 2                      otherwise
+    end[l, k]   = off[l, k]                                         if on[l, k+1] >= off[l, k]
+                = start[l, k+1]                                     otherwise
 
-and ends at the next path's start b[l, k+1]. The window's Fourier coefficient at the n-th
-LO harmonic is
+where two paths overlap the boundary sits in the middle of the overlap. With s + w = 1 the
+start is s off[l, k-1] + (1 - s) on[l, k], and s = 1, w = 0 is the handover rule (the whole
+gap to the next path). The window's Fourier coefficient at the n-th LO harmonic is
 
-    c_n = (1/T) integral over [b_k, b_k+1] of exp(-j n w t) dt
-        = (exp(-j n w b_k) - exp(-j n w b_k+1)) / (j 2 pi n)
+    c_n = (1/T) integral over [start, end] of exp(-j n w t) dt
+        = (exp(-j n w start) - exp(-j n w end)) / (j 2 pi n)
 
 A tone V cos((n w + dw) t) across the RF pins gives a path current Y(n fLO) V (Y: the
-current into the BB1 stage per volt at the pins, LNA and switch division included), and
-the window moves it to the offset dw with the phasor Y conj(c_n) V. Stage X adds its paths,
-BB1 turns current into voltage, and the summing stages weigh two stages each:
+current into the BB1 stage per volt at the pins with the BB1 input held at AC ground, LNA
+and switch division included), and the window moves it to the offset dw with the phasor
+Y conj(c_n) V. Stage X adds its paths:
 
-    I_X(n) = sum over the paths (l, k) of X of Y[l, k](n fLO) conj(c_n[l, k])
+    I0_X(n) = sum over the paths (l, k) of X of Y[l, k](n fLO) conj(c_n[l, k])
+
+The BB1 inputs are not ideal grounds at the offset: I_X makes z_in I_X there, which the
+windows move back up to every LNA harmonic m fLO, where it drives each LNA's loop (its
+output node against the conducting path, z_loop[m, l]) and comes down again through the
+windows into every stage. With u[m, l, X] = sum over l's paths p of X of s_p c_m[p] (s_p the
+path's sign in the phase map),
+
+    B_XY = sum over m = 1, 3 and l of 2 Re(conj(u[m, l, X]) u[m, l, Y] / z_loop[m, l])
+    I = (1 + z_in B)^-1 I0
+
+(the real part because the offset voltage drives both sidebands, m fLO + dw and
+m fLO - dw, and both come down again; dw is taken as small against fLO).
+The same matrix acts on the currents of both tones, since it works at the offset whichever
+tone made them. At fLO it lowers the gain along the signal's own pattern over the stages,
+and at 3 fLO it acts on the pattern (1, -1, 1), which the summing stages cancel anyway,
+so it shows in the first stage only. Higher harmonics are left out. BB1 turns current into
+voltage, and the summing stages weigh two stages each:
+
     V_X(n) = Z_X I_X(n)
     out1 = w1a V_A - w1b V_C,  out2 = w2a V_A + w2b V_B,  out3 = w3a V_B + w3b V_C
 
@@ -35,8 +58,20 @@ tones, and first-stage HR3 = |V_X(1)| / |V_X(3)|.
 Mismatch: each population sample draws the switch instants of every phase from the
 covariance that the driver copies show (the two paths of one phase share their driver),
 a relative error of each LNA common to its six paths, one of each path, and relative
-errors of each BB1 and SUM weight, as gain and phase parts from the blocks' sigmas. One
-standard normal draw serves a device at every frequency.
+errors of each BB1 and SUM weight, as gain and phase parts from the blocks' sigmas with
+the correlation that the copies show between the two parts. One standard normal draw
+serves a device at every frequency. The nominal admittances come from a core with nominal
+devices, not from the mean of the copies, which would keep their sampling error.
+
+A path's own error is read by the static core bench, where one phase is held high and the
+node's current divides against that path alone. In the switching receiver a path with more
+on-resistance leaves more charge on its LNA node at its turn-off, and the next path on that
+node takes it. The per-path deck reads how the error splits, as the fraction that the path
+keeps (own) and the fraction that the next path takes (next), both complex and against the
+static error:
+
+    I0_X(n) = sum over the paths p of X of Y_p conj(c_n[p]) (1 + own e_p)
+              + sum over the paths p whose next path is in X of next Y_p conj(c_n[p]) e_p
 """
 
 from dataclasses import dataclass
@@ -55,6 +90,12 @@ PATH_MAP = {
 # each output as (stage, sign) of its summing inputs a and b: out1 takes VC crossed
 OUTPUT_MAP = (((0, 1), (2, -1)), ((0, 1), (1, 1)), ((1, 1), (2, 1)))
 OUTPUTS = ("out1", "out2", "out3")
+# share and turn-on weight at fLO and 3 fLO of the handover rule: the whole gap to the next path
+HANDOVER = ((1.0, 1.0), (0.0, 0.0))
+# a path's own error as the static core bench sees it: all of it kept, none passed on
+STATIC = (1.0, 0.0)
+# the model's error sources, each of which the error budget takes alone
+SOURCES = ("turn_off", "turn_on", "paths", "lna", "bb1", "sum")
 
 
 class ModelError(Exception):
@@ -88,23 +129,19 @@ def instants(d_on, d_off, period):
     return start + d_on, start + period / PHASES + d_off
 
 
-def windows(on, off, period, rule="handover"):
-    """Start and end (..., 2, 6) of each path's window on its LNA node.
-
-    rule "handover" is the model's (previous turn-off in a gap, middle of an overlap);
-    "turn_on" is the rule that the design review set aside (each window from its own
-    turn-on to the next path's), kept so that the checks can tell the two apart.
-    """
+def windows(on, off, period, share=1.0, weight=0.0):
+    """Start and end (..., 2, 6) of each path's window on its LNA node, for the share s of
+    the gap that the next path takes and the turn-on weight w (the module's docstring)."""
     previous_off = np.roll(off, 1, axis=-1)
     previous_off[..., 0] -= period
-    if rule == "handover":
-        start = np.where(on >= previous_off, previous_off, (on + previous_off) / 2)
-    elif rule == "turn_on":
-        start = np.array(on, dtype=float)
-    else:
-        raise ModelError(f"no window rule {rule!r}")
-    end = np.roll(start, -1, axis=-1)
-    end[..., -1] += period
+    boundary = np.arange(PHASES) * period / PHASES
+    in_gap = share * previous_off + weight * on + (1 - share - weight) * boundary
+    start = np.where(on >= previous_off, in_gap, (on + previous_off) / 2)
+    next_start = np.roll(start, -1, axis=-1)
+    next_start[..., -1] += period
+    next_on = np.roll(on, -1, axis=-1)
+    next_on[..., -1] += period
+    end = np.where(next_on >= off, off, next_start)
     if np.any(end <= start):
         raise ModelError("a window has no length: the switch instants are out of order")
     return start, end
@@ -116,9 +153,17 @@ def coefficient(n, start, end, period):
     return (np.exp(-1j * n * omega * start) - np.exp(-1j * n * omega * end)) / (2j * np.pi * n)
 
 
-def stage_currents(admittance, start, end, period, n):
-    """I_X(n) (..., 3): each stage's current at the offset per volt of a tone at n fLO."""
+def stage_currents(admittance, start, end, period, n, path_error=None, transfer=STATIC):
+    """I_X(n) (..., 3): each stage's current at the offset per volt of a tone at n fLO.
+
+    path_error: (..., 2, 6) each path's own relative error as the static core bench sees it;
+    transfer: (own, next), the part of it that the path keeps and the part that the next
+    path on the same LNA node takes (module docstring).
+    """
     terms = admittance * np.conj(coefficient(n, start, end, period))
+    if path_error is not None:
+        moved = terms * path_error
+        terms = terms + transfer[0] * moved + transfer[1] * np.roll(moved, 1, axis=-1)
     return np.einsum("...lk,lkx->...x", terms, stage_matrix())
 
 
@@ -138,17 +183,36 @@ def db(value):
     return 20 * np.log10(value)
 
 
-def response(flo, d_on, d_off, y_fund, y_third, z, weights, rule="handover"):
+def loading_matrix(start, end, period, m, loop):
+    """B (..., 3, 3): what the stage voltages at the offset take from the stage currents
+    through the LNA loops at the m-th LO harmonic, both sidebands (module docstring).
+    loop: (2,) ohm."""
+    signed = path_signs() * coefficient(m, start, end, period)                 # s_p c_p
+    pattern = np.einsum("...lk,lkx->...lx", signed, stage_matrix())           # u[l, X]
+    return 2 * np.real(np.einsum("...lx,...ly,l->...xy", np.conj(pattern), pattern, 1 / np.asarray(loop)))
+
+
+def response(flo, d_on, d_off, y_fund, y_third, z, weights, share=HANDOVER[0], weight=HANDOVER[1],
+             z_in=0j, loop=None, path_error=(None, None), transfer=(STATIC, STATIC)):
     """Gain, HR3 and first-stage HR3 at one LO frequency.
 
-    d_on, d_off, y_fund, y_third: (..., 2, 6); z: (..., 3); weights: (..., 3, 2). Returns
-    dB arrays: gain (..., 3) and hr3 (..., 3) per output, hr3_stage1 (..., 3) per stage.
+    d_on, d_off, y_fund, y_third: (..., 2, 6); z: (..., 3); weights: (..., 3, 2); share,
+    weight: (2,) at fLO and 3 fLO; z_in: the BB1 input impedance at the offset; loop: (2
+    harmonics, 2 LNAs) the LNA loop impedances at fLO and 3 fLO, or None for no loading;
+    path_error, transfer: each path's own error and how it splits, at fLO and 3 fLO.
+    Returns dB arrays: gain (..., 3) and hr3 (..., 3) per output, hr3_stage1 (..., 3) per
+    stage.
     """
     period = 1 / flo
     on, off = instants(d_on, d_off, period)
-    start, end = windows(on, off, period, rule)
-    stage_fund = z * stage_currents(y_fund, start, end, period, 1)
-    stage_third = z * stage_currents(y_third, start, end, period, 3)
+    bounds = [windows(on, off, period, share[h], weight[h]) for h in (0, 1)]
+    stage = [stage_currents(y, *bounds[h], period, n, path_error[h], transfer[h])
+             for h, (n, y) in enumerate(((1, y_fund), (3, y_third)))]
+    if loop is not None and z_in != 0:
+        feedback = sum(loading_matrix(*bounds[h], period, m, loop[h]) for h, m in enumerate((1, 3)))
+        system = np.eye(3) + z_in * feedback
+        stage = [np.linalg.solve(system, current[..., None])[..., 0] for current in stage]
+    stage_fund, stage_third = (z * current for current in stage)
     out_fund = outputs(stage_fund, weights)
     out_third = outputs(stage_third, weights)
     return {"gain": db(abs(out_fund)),
@@ -176,8 +240,16 @@ class Blocks:
     z: complex BB1 transimpedance at the offset; z_sigma: (2,) gain and phase sigma.
     weights: (2,) complex SUM weights of inputs a and b; weight_sigma: (2 inputs, 2 parts).
     z_in: complex BB1 input impedance at the offset, ohm per ampere of differential current.
-    z_loop: (2, F) impedance around each LNA's output loop at fLO (its node against the
-        path in series), from the core bench's run with resistors added in series.
+    z_loop: (2 harmonics, 2 LNAs, F) impedance around each LNA's output loop at fLO and
+        3 fLO (its node against the path in series), from the core bench's run with
+        resistors added in series.
+    share, weight: (2,) the share of the gap that the next path takes and the turn-on
+        weight, at fLO and 3 fLO, from the per-path deck.
+    copies: the block copies' own figures that the sigmas were fitted on, kept for the files.
+    transfer: (2 harmonics, 2) the part of a path's own error (as the static core bench sees
+        it) that the path keeps and the part that the next path takes, from the per-path deck.
+    lna_rho, path_rho: (2 harmonics, F) correlation of the gain and phase parts of the LNA
+        pair's and of the paths' errors; None draws the parts apart.
     """
     d_on: np.ndarray
     d_off: np.ndarray
@@ -193,34 +265,17 @@ class Blocks:
     weight_sigma: np.ndarray
     z_in: complex = 0j
     z_loop: np.ndarray = None
+    share: tuple = HANDOVER[0]
+    weight: tuple = HANDOVER[1]
+    copies: dict = None
+    transfer: tuple = (STATIC, STATIC)
+    lna_rho: np.ndarray = None
+    path_rho: np.ndarray = None
 
 
-def translated_impedance(blocks, f):
-    """Impedance (2,) that each LNA's fLO current meets from the BB1 inputs at the offset.
-
-    The switches move the BB1 input voltage V_X at the offset back up to fLO on each LNA
-    node, through the same windows: V_l = sum over l's paths p of s_p c_p V_X(p), with
-    V_X = z_in sum over X's paths q of s_q conj(c_q) I for equal LNA currents I. With
-    ideal windows this is 12 |c0|^2 (1 + exp(j pi/3)) z_in = (0.46 + 0.26j) z_in, c0 the
-    coefficient of a T/6 window. At 3 fLO the sum over X's paths vanishes, so only fLO
-    sees it. Nominal windows are taken.
-    """
-    period = 1 / blocks.flo[f]
-    d_on = np.asarray(blocks.d_on)[:, None] + np.zeros((2, PHASES))
-    d_off = np.asarray(blocks.d_off)[:, None] + np.zeros((2, PHASES))
-    start, end = windows(*instants(d_on, d_off, period), period)
-    signed = path_signs() * coefficient(1, start, end, period)          # s_p c_p
-    per_stage = np.einsum("lk,lkx->x", np.conj(signed), stage_matrix())  # sum of s_q conj(c_q)
-    return blocks.z_in * np.einsum("lk,lkx,x->l", signed, stage_matrix(), per_stage)
-
-
-def loaded_fundamental(blocks, f):
-    """Path admittances at fLO with the translated BB1 impedance in each LNA's loop:
-    Y' = Y z_loop / (z_loop + z_t), the current that the LNA node keeps for itself rising."""
-    if blocks.z_loop is None:
-        return blocks.y_fund[..., f]
-    loop = blocks.z_loop[:, f]
-    return blocks.y_fund[..., f] * (loop / (loop + translated_impedance(blocks, f)))[:, None]
+def loop_at(blocks, f):
+    """The LNA loop impedances (2 harmonics, 2 LNAs) at the f-th LO frequency, or None."""
+    return None if blocks.z_loop is None else blocks.z_loop[..., f]
 
 
 def frequency_index(blocks, flo):
@@ -231,9 +286,15 @@ def frequency_index(blocks, flo):
     return int(index[0])
 
 
-def relative_error(normal, sigma):
-    """1 + gain error, turned by the phase error: normal (..., 2) standard draws, sigma (2,)."""
-    return (1 + normal[..., 0] * sigma[0]) * np.exp(1j * normal[..., 1] * sigma[1])
+def relative_error(normal, sigma, rho=0.0):
+    """1 + gain error, turned by the phase error: normal (..., 2) standard draws, sigma (2,),
+    rho the correlation of the two parts."""
+    phase = rho * normal[..., 0] + np.sqrt(1 - rho ** 2) * normal[..., 1]
+    return (1 + normal[..., 0] * sigma[0]) * np.exp(1j * phase * sigma[1])
+
+
+def correlation(rho, harmonic, f):
+    return 0.0 if rho is None else float(rho[harmonic, f])
 
 
 def draw(blocks, samples, seed):
@@ -251,39 +312,57 @@ def draw(blocks, samples, seed):
             "weights": rng.standard_normal((samples, 3, 2, 2))}
 
 
-def population(blocks, samples=1000, seed=1):
-    """Gain and HR3 (samples, F, 3) of a drawn population at each of the blocks' frequencies."""
+def population(blocks, samples=1000, seed=1, sources=SOURCES):
+    """Gain and HR3 (samples, F, 3) of a drawn population at each of the blocks' frequencies.
+
+    sources: the error sources drawn; the others stay at their means. Every source takes
+    the same draws whichever others are on, so a budget's parts come from one population.
+    """
+    unknown = set(sources) - set(SOURCES)
+    if unknown:
+        raise ModelError(f"no error source {sorted(unknown)[0]!r}")
     drawn = draw(blocks, samples, seed)
-    z = blocks.z * relative_error(drawn["z"], blocks.z_sigma)
-    weights = blocks.weights * np.stack([relative_error(drawn["weights"][..., i, :], blocks.weight_sigma[i])
+    on = "turn_on" in sources
+    off = "turn_off" in sources
+    d_on = drawn["d_on"] if on else np.broadcast_to(np.asarray(blocks.d_on)[:, None], drawn["d_on"].shape)
+    d_off = drawn["d_off"] if off else np.broadcast_to(np.asarray(blocks.d_off)[:, None], drawn["d_off"].shape)
+    kept = {name: drawn[name] * (source in sources)
+            for name, source in (("lna", "lna"), ("path", "paths"), ("z", "bb1"), ("weights", "sum"))}
+    z = blocks.z * relative_error(kept["z"], blocks.z_sigma)
+    weights = blocks.weights * np.stack([relative_error(kept["weights"][..., i, :], blocks.weight_sigma[i])
                                          for i in (0, 1)], axis=-1)
     result = {"gain": [], "hr3": [], "hr3_stage1": []}
     for f, flo in enumerate(blocks.flo):
         admittance = []
-        for h, nominal in enumerate((loaded_fundamental(blocks, f), blocks.y_third[..., f])):
-            error = (relative_error(drawn["lna"], blocks.lna_sigma[h, :, f])
-                     * relative_error(drawn["path"], blocks.path_sigma[h, :, f]))
-            admittance.append(nominal * error)
-        figures = response(flo, drawn["d_on"], drawn["d_off"], admittance[0], admittance[1], z, weights)
+        path_error = []
+        for h, typical in enumerate((blocks.y_fund[..., f], blocks.y_third[..., f])):
+            admittance.append(typical * relative_error(kept["lna"], blocks.lna_sigma[h, :, f],
+                                                       correlation(blocks.lna_rho, h, f)))
+            path_error.append(relative_error(kept["path"], blocks.path_sigma[h, :, f],
+                                             correlation(blocks.path_rho, h, f)) - 1)
+        figures = response(flo, d_on, d_off, admittance[0], admittance[1], z, weights,
+                           blocks.share, blocks.weight, blocks.z_in, loop_at(blocks, f), path_error,
+                           blocks.transfer)
         for name in result:
             result[name].append(figures[name])
     return {name: np.stack(values, axis=1) for name, values in result.items()}
 
 
-def nominal(blocks, shift_on=0.0, shift_off=0.0, rule="handover"):
+def nominal(blocks, shift_on=0.0, shift_off=0.0, d_on=None, d_off=None):
     """Gain and HR3 (F, 3) of the nominal receiver, every block at its mean.
 
-    shift_on, shift_off: (2, 6) moves of single switch instants, s, as a bench that moves
-    one LO pulse's edge would make them.
+    shift_on, shift_off: (2, 6) moves of single switch instants, s; d_on, d_off: (2, 6)
+    every switch instant given, in place of the blocks' means (a check that reads them in a
+    transistor run).
     """
     z = np.full(3, blocks.z)
     weights = np.broadcast_to(blocks.weights, (3, 2))
-    d_on = np.asarray(blocks.d_on)[:, None] + np.zeros((2, PHASES)) + shift_on
-    d_off = np.asarray(blocks.d_off)[:, None] + np.zeros((2, PHASES)) + shift_off
+    d_on = (np.asarray(blocks.d_on)[:, None] + np.zeros((2, PHASES)) if d_on is None else d_on) + shift_on
+    d_off = (np.asarray(blocks.d_off)[:, None] + np.zeros((2, PHASES)) if d_off is None else d_off) + shift_off
     result = {"gain": [], "hr3": [], "hr3_stage1": []}
     for f, flo in enumerate(blocks.flo):
-        figures = response(flo, d_on, d_off, loaded_fundamental(blocks, f), blocks.y_third[..., f], z, weights,
-                           rule)
+        figures = response(flo, d_on, d_off, blocks.y_fund[..., f], blocks.y_third[..., f], z, weights,
+                           blocks.share, blocks.weight, blocks.z_in, loop_at(blocks, f))
         for name in result:
             result[name].append(figures[name])
     return {name: np.stack(values) for name, values in result.items()}

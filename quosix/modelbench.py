@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from quosix import bench, blocks, model
+from quosix import bench, blocks, model, paths
 from quosix.bench import BenchError
 from quosix.model import ModelError
 
@@ -43,25 +43,42 @@ def fit_edges(edges):
             np.cov(columns, rowvar=False))
 
 
+def correlation(parts):
+    """Correlation of the gain and phase parts (samples, 2); zero where one has no spread."""
+    spread = parts.std(axis=0)
+    if np.any(spread <= 1e-15):
+        return 0.0
+    return float(np.corrcoef(parts[:, 0], parts[:, 1])[0, 1])
+
+
 def fit_paths(gains):
-    """Nominal path admittances and the sigmas of their LNA and own parts.
+    """Nominal path admittances, the sigmas of their LNA and own parts, and the correlation
+    of the gain and phase parts of each.
 
     gains: (copies, 2 LNAs, 6 phases, F). Each path's error is taken against its mean over
     the copies. An LNA's part is the mean of its six paths' errors, and only the difference
     between the two LNAs of one core counts: a part common to both only scales the output.
         var(delta_1 - delta_2) = 2 sigma_lna^2 + 2 sigma_path^2 / 6
         var(path - its LNA's mean) = sigma_path^2 * 5 / 6
+    One device sets both parts of an error (a switch's resistance turns the path's current
+    as it scales it), so the parts are correlated, and the correlation is kept.
     """
     copies = gains.shape[0]
-    if copies < 2:
-        return gains.mean(axis=0), np.zeros((2, gains.shape[-1])), np.zeros((2, gains.shape[-1]))
+    frequencies = gains.shape[-1]
+    if copies < 3:
+        zeros = np.zeros((2, frequencies))
+        return gains.mean(axis=0), zeros, zeros.copy(), np.zeros(frequencies), np.zeros(frequencies)
     nominal = gains.mean(axis=0)
     parts = relative_parts(gains, nominal)                 # (copies, 2, 6, F, 2)
     lna_mean = parts.mean(axis=2)                          # (copies, 2, F, 2)
     residual = parts - lna_mean[:, :, None]
     path_var = residual.var(axis=(0, 1, 2), ddof=1) * 6 / 5          # (F, 2)
-    lna_var = (lna_mean[:, 0] - lna_mean[:, 1]).var(axis=0, ddof=1) / 2 - path_var / 6
-    return nominal, np.sqrt(np.clip(lna_var, 0, None)).T, np.sqrt(path_var).T
+    difference = lna_mean[:, 0] - lna_mean[:, 1]                     # (copies, F, 2)
+    lna_var = difference.var(axis=0, ddof=1) / 2 - path_var / 6
+    flat = residual.reshape(-1, frequencies, 2)
+    lna_rho = np.array([correlation(difference[:, f]) for f in range(frequencies)])
+    path_rho = np.array([correlation(flat[:, f]) for f in range(frequencies)])
+    return nominal, np.sqrt(np.clip(lna_var, 0, None)).T, np.sqrt(path_var).T, lna_rho, path_rho
 
 
 def fit_spread(values):
@@ -78,11 +95,14 @@ def batches(copies):
     return [min(BATCH, copies - start) for start in range(0, copies, BATCH)]
 
 
-def measure_blocks(folder, header, cells, copies, drawn=True):
+def measure_blocks(folder, header, cells, copies, drawn=True, shares=True, split=True):
     """Run the block decks and fit the model's Blocks. copies: (lodrv, core, baseband).
 
     With drawn set, header is the corner's own and the decks draw mismatch from the kit's
     mismatch sections, each batch with a seed of its own; otherwise every device is nominal.
+    With shares set, the per-path deck runs on the plain header and gives the window rule's
+    share and turn-on weight; otherwise the model keeps the handover rule. With split set as
+    well, it also gives how a path's own error splits between it and the next path.
     """
     lodrv_header = blocks.mismatch_header(header, folder) if drawn else header
     bench.run_ngspice(folder, "lodrv", blocks.lodrv_deck(lodrv_header, cells, copies[0]))
@@ -107,16 +127,34 @@ def measure_blocks(folder, header, cells, copies, drawn=True):
                 found[kind].append(blocks.read_baseband(folder, size, name))
     y_fund, y_third, loop = (np.concatenate([batch[i] for batch in found["core"]]) for i in range(3))
     z, z_in, weights = (np.concatenate([batch[i] for batch in found["baseband"]]) for i in range(3))
-    nominal_fund, lna_fund, path_fund = fit_paths(y_fund)
-    nominal_third, lna_third, path_third = fit_paths(y_third)
+    nominal_fund, lna_fund, path_fund, lna_rho_fund, path_rho_fund = fit_paths(y_fund)
+    nominal_third, lna_third, path_third, lna_rho_third, path_rho_third = fit_paths(y_third)
+    if drawn:
+        # The mean of the copies keeps their sampling error as a fixed error of every path,
+        # so the nominal admittances come from one core with nominal devices.
+        bench.run_with_nodesets(folder, "core_nominal", blocks.core_netlist("QUOSIX model: nominal core paths",
+                                                                            header, cells, 1),
+                                 blocks.core_control(1, "core_nominal"))
+        typical = blocks.read_core(folder, 1, "core_nominal")
+        nominal_fund, nominal_third, loop = typical[0][0], typical[1][0], typical[2]
     z_mean, z_sigma = fit_spread(z)
     w_mean, w_sigma = fit_spread(weights)                 # (2,), (2 parts, 2 inputs)
     fitted = model.Blocks(d_on=d_on, d_off=d_off, edge_cov=edge_cov, flo=blocks.FREQUENCIES,
                           y_fund=nominal_fund, y_third=nominal_third,
                           lna_sigma=np.stack([lna_fund, lna_third]), path_sigma=np.stack([path_fund, path_third]),
                           z=complex(z_mean), z_sigma=np.asarray(z_sigma), weights=w_mean,
-                          weight_sigma=np.asarray(w_sigma).T, z_in=complex(z_in.mean()), z_loop=loop.mean(axis=0))
-    return fitted, edges
+                          weight_sigma=np.asarray(w_sigma).T, z_in=complex(z_in.mean()), z_loop=loop.mean(axis=0),
+                          lna_rho=np.stack([lna_rho_fund, lna_rho_third]),
+                          path_rho=np.stack([path_rho_fund, path_rho_third]))
+    fitted.copies = {"y_fund": y_fund, "y_third": y_third, "z": z, "weights": weights}
+    rule = None
+    if shares:
+        rule = paths.measure_shares(folder, header, cells, split=split)
+        fitted.share = (rule["fund"]["share"], rule["third"]["share"])
+        fitted.weight = (rule["fund"]["weight"], rule["third"]["weight"])
+        if split:
+            fitted.transfer = tuple((complex(rule[h]["own"]), complex(rule[h]["next"])) for h in ("fund", "third"))
+    return fitted, edges, rule
 
 
 def block_figures(found, edges):
@@ -146,18 +184,50 @@ def write_curves(path, flo, low, median, nominal_figures):
                              f"{np.min(nominal_figures['hr3'][f]):.3f}", f"{np.min(nominal_figures['gain'][f]):.4f}"])
 
 
+def budget(found, drawn, summary):
+    """HR3 at the 1st percentile of the worst output with each error source alone, at the
+    frequency where the whole population is worst, with the same draws."""
+    index = model.frequency_index(found, summary["hr3_p1_flo_ghz"] * 1e9)
+    figures = {}
+    for source in model.SOURCES:
+        alone = model.population(found, SAMPLES, drawn, sources=(source,))
+        figures[f"budget_{source}_db"] = float(np.percentile(model.worst_output(alone["hr3"][:, index]), 1))
+    return figures
+
+
+def rule_figures(rule):
+    """The per-path deck's figures: share, turn-on weight and own gain at fLO and 3 fLO."""
+    figures = {}
+    for harmonic in ("fund", "third"):
+        for name in ("share", "weight", "residual"):
+            figures[f"{name}_{harmonic}"] = rule[harmonic][name]
+    figures["own_gain_fund"] = rule["fund"]["own_gain"]
+    # a path's own error in the switching receiver: kept by it, and passed to the next path
+    for harmonic in ("fund", "third"):
+        for part in ("own", "next"):
+            figures[f"{part}_{harmonic}_mag"] = abs(rule[harmonic][part])
+            figures[f"{part}_{harmonic}_deg"] = float(np.degrees(np.angle(rule[harmonic][part])))
+    figures["moved_on_ps"] = rule["moved_on"] * 1e12
+    figures["moved_off_ps"] = rule["moved_off"] * 1e12
+    return figures
+
+
 def main():
     try:
         folder, header, cells = bench.signoff_paths()
         # a nominal run has no seed of its own; the population then uses seed 1
         seed = int(os.environ.get("SIGNOFF_SEED") or "1")
-        found, edges = measure_blocks(folder, header, cells, (LODRV_COPIES, CORE_COPIES, BASEBAND_COPIES))
-        figures = block_figures(found, edges)
+        found, edges, rule = measure_blocks(folder, header, cells, (LODRV_COPIES, CORE_COPIES, BASEBAND_COPIES))
+        figures = {**block_figures(found, edges), **rule_figures(rule)}
         drawn = model.population(found, SAMPLES, seed)
         summary, low, median = model.percentile_figures(drawn, found.flo)
+        figures.update(budget(found, seed, summary))
         typical = model.nominal(found)
         write_curves(os.path.join(folder, "model_curves.csv"), found.flo, low, median, typical)
-        np.savez(os.path.join(folder, "model_blocks.npz"), edges=edges, **vars(found))
+        np.savez(os.path.join(folder, "model_blocks.npz"), edges=edges,
+                 **{name: value for name, value in vars(found).items() if name != "copies"},
+                 **{f"copies_{name}": value for name, value in found.copies.items()})
+        np.savez(os.path.join(folder, "model_population.npz"), flo=found.flo, **drawn)
     except (BenchError, ModelError, OSError, ValueError, np.linalg.LinAlgError) as error:
         print(f"model error: {error}", file=sys.stderr)
         return 1

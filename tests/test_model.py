@@ -172,10 +172,27 @@ def test_fit_paths_recovers_the_lna_and_path_sigmas():
     common = rng.normal(0, 0.05, size=(copies, 1, 1, 1))     # common to both LNAs: scales only
     path = rng.normal(0, path_sigma, size=(copies, 2, 6, 1))
     gains = G * model.path_signs()[None, :, :, None] * np.exp(lna + common + path)
-    nominal, lna_fit, path_fit = modelbench.fit_paths(gains)
+    nominal, lna_fit, path_fit, lna_rho, path_rho = modelbench.fit_paths(gains)
     assert lna_fit[0, 0] == pytest.approx(lna_sigma, rel=0.05)
     assert path_fit[0, 0] == pytest.approx(path_sigma, rel=0.05)
     assert lna_fit[1, 0] == pytest.approx(0, abs=1e-9)
+
+
+def test_fit_paths_keeps_the_correlation_of_gain_and_phase():
+    # a switch's resistance scales and turns its path's current together: one draw sets both
+    rng = np.random.default_rng(12)
+    copies, path_sigma = 4000, 0.003
+    draws = rng.normal(0, path_sigma, size=(copies, 2, 6, 1))
+    turn = rng.normal(0, 0.0005, size=(copies, 2, 6, 1))
+    gains = G * model.path_signs()[None, :, :, None] * np.exp(draws * (1 - 1j) + 1j * turn)
+    _, _, path_fit, _, path_rho = modelbench.fit_paths(gains)
+    assert path_fit[1, 0] == pytest.approx(np.hypot(path_sigma, 0.0005), rel=0.05)
+    assert path_rho[0] == pytest.approx(-path_sigma / np.hypot(path_sigma, 0.0005), abs=0.03)
+    # the model then draws the two parts with that correlation
+    normal = rng.standard_normal((20000, 2))
+    error = model.relative_error(normal, path_fit[:, 0], path_rho[0])
+    drawn = np.corrcoef(np.log(abs(error)), np.angle(error))[0, 1]
+    assert drawn == pytest.approx(path_rho[0], abs=0.03)
 
 
 def test_fit_edges_keeps_the_shared_driver():
@@ -250,3 +267,57 @@ def test_frequency_index_finds_only_the_models_frequencies():
     assert model.frequency_index(found, 1e9) == 1
     with pytest.raises(ModelError, match="not one of the model's frequencies"):
         model.frequency_index(found, 1.2e9)
+
+
+def test_bb1_input_lowers_the_gain_as_the_translated_impedance_says():
+    # ideal windows and equal LNAs: the loading acts along the signal's own pattern, where
+    # each stage's current meets 24 |c|^2 z_in = (6 / pi^2) z_in in series with its loop
+    z_in, loop = 90 + 10j, 150 - 240j
+    found = ideal_blocks()
+    found.z_in = z_in
+    found.z_loop = np.array([[[loop], [loop]], [[1e15], [1e15]]])
+    loaded = model.nominal(found)
+    plain = model.nominal(ideal_blocks())
+    expected = plain["gain"] - 20 * math.log10(abs(1 + 6 / math.pi ** 2 * z_in / loop))
+    assert loaded["gain"] == pytest.approx(expected, abs=1e-9)
+    assert np.min(loaded["hr3"]) > 200
+
+
+def test_bb1_input_at_three_flo_acts_on_the_first_stage_alone():
+    # a whole LNA reversed leaves each stage the pattern (1, -1, 1), which the loading at
+    # 3 fLO lowers, while the summing stage cancels it whatever it is
+    found = ideal_blocks(lna2_sign=-1.0)
+    plain = model.nominal(found)
+    found.z_in = 100.0
+    found.z_loop = np.array([[[1e15], [1e15]], [[50.0], [50.0]]])
+    loaded = model.nominal(found)
+    assert np.all(loaded["hr3_stage1"] > plain["hr3_stage1"] + 1)
+    assert np.min(loaded["hr3"]) > 200
+    assert loaded["gain"] == pytest.approx(plain["gain"], abs=1e-9)
+
+
+def test_static_path_error_scales_its_own_path_alone():
+    period = 1e-9
+    start, end = ideal_windows(period)
+    y = G * model.path_signs()
+    error = np.zeros((2, 6), dtype=complex)
+    error[0, 1] = 0.01 - 0.02j
+    split = model.stage_currents(y, start, end, period, 3, error, model.STATIC)
+    scaled = model.stage_currents(y * (1 + error), start, end, period, 3)
+    assert np.allclose(split, scaled, rtol=0, atol=1e-15)
+
+
+def test_passed_path_error_lands_on_the_next_path_of_its_lna():
+    # the last phase's path hands its part to the first phase's path of the same LNA
+    period = 1e-9
+    start, end = ideal_windows(period)
+    y = G * model.path_signs()
+    error = np.zeros((2, 6), dtype=complex)
+    error[1, 5] = 0.01
+    plain = model.stage_currents(y, start, end, period, 1)
+    passed = model.stage_currents(y, start, end, period, 1, error, (0.0, 1.0))
+    moved = y[1, 5] * np.conj(model.coefficient(1, start, end, period))[1, 5] * 0.01
+    stage_of_next = model.STAGE_INDEX[model.PATH_MAP[1][0][0]]
+    expected = plain.copy()
+    expected[stage_of_next] += moved
+    assert np.allclose(passed, expected, rtol=0, atol=1e-15)

@@ -157,6 +157,19 @@ on each LO gate net for the stub from its driver to the core.
 The phase map is that of the plan: BB1 A takes LNA 1 on lo1 and LNA 2 on lo2, BB1 B takes
 LNA 1 on lo2 and LNA 2 on lo3, and BB1 C takes LNA 1 on lo3 and LNA 2 on lo1 reversed.
 
+The kit draws one gate-length offset of 2 nm sigma per MOS instance, whatever its width or
+finger count, while its threshold and mobility terms scale with the area. The simulated
+mismatch of a wide device therefore depends on how many instances it is written as, and
+the receiver's own Monte Carlo and the model's block benches share that rule, because they
+simulate the same netlists. We write a device whose length mismatch sets a row as one
+instance per drawn stripe group. These are the LO driver's first-stage PMOS, which sets the
+switch turn-off (eight groups of 26 um at L = 0.2 um), and its second stage (NMOS in two
+groups of 40 um, PMOS in four of 32.5 um), which sets the turn-on and the gap between
+phases. Every other device is one instance, which overstates its length mismatch. Among them are the LNA
+devices and the switches, whose stripes the extraction merges into one device each.
+`make stripes` gives hr3_model with each driver device written as one instance, and
+`doc/model.rst` gives both figures.
+
 ## Layout
 
 The core (two LNAs and six mixer quads, 552 x 367 um) is drawn by `layout/core.py` with the
