@@ -82,7 +82,8 @@ modelcheck: extract
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for case in $(MODELCHECK); do name=$${case%%:*}; echo "== $$name"; cat build/modelcheck/$$name.log; done; \
-	exit $$status
+	[ $$status = 0 ] || exit 1; \
+	echo "== the moved edges' own residues"; $(PYTHON) -m quosix.edgecheck compare build/modelcheck
 
 # The model's population against the receiver's own Monte Carlo: the receive bench on 20
 # fixed-seed samples at tt with fLO = 1 GHz and at ss_cold with fLO = 1.5 GHz, and the model

@@ -103,9 +103,11 @@ Input match at the low supply
 
 A first pass on the schematic core, before the core was drawn, missed the s11 stretch row
 at the three crossings at 1.08 V and met it at both crossings at 1.32 V. With the extracted
-core it misses at all five, because each LNA output carries about 200 fF more than the
-schematic had estimated. The pin impedance below is split into a conductance and a capacitance per pin, at
-the 1.52 GHz tone. With 1.33 pF on a pin, -10 dB needs a conductance of at least 18.4 mS.
+core it misses at all five (Results above), because each LNA output carries more wiring
+capacitance than the schematic had estimated (Core layout, section Figures). The table
+below is from the schematic first pass, with the pin impedance split into a conductance and
+a capacitance per pin, at the 1.52 GHz tone. With 1.33 pF on a pin, -10 dB needs a
+conductance of at least 18.4 mS.
 
 ==========  =========  ===========================  ===================  ===================
 Crossing    s11        Pin impedance, differential  Conductance per pin  Capacitance per pin
@@ -136,8 +138,8 @@ at the 20 MHz offset moved up to the RF side. A larger drain swing puts more of 
 capacitance of the cross-driven CS inverters on the opposite pin (Miller effect), and the
 Ca/Cb divider, which lets the CG gate follow its own drain, lowers the CG conductance. The
 LNA pair alone on its 25 ohm test load does not see this, which is why it reads -10.9 dB at
-ss_hot and 1.5 GHz while the receiver reads -8.5 dB. An AC run of the LNA pair alone at
-ss_hot with the drain loads above in place of 25 ohm reads -8.6 dB. There, the branch into
+ss_hot and 1.5 GHz while the receiver on the schematic core read -8.5 dB. An AC run of the
+LNA pair alone at ss_hot with the drain loads above in place of 25 ohm reads -8.6 dB. There, the branch into
 the CS gates grows from 0.79 to 1.03 pF per pin, and the branch into the CG sources and
 the DC returns falls from 14.2 to 12.4 mS and grows from 0.19 to 0.32 pF. The row is a stretch row, so it gates
 nothing. The figures of this section are from the schematic first pass.

@@ -45,8 +45,7 @@ root.
      - The model's conduction windows follow the charge on the LNA node (see case 9 for the
        edge that bounds them), and its gain takes the BB1 input impedance that the switches
        move up to fLO (``doc/model.rst``).
-     - Rows hr3_model and agreement (0.18 to 0.67 dB at 0.5, 1 and 1.5 GHz at tt),
-       ``make modelcheck``
+     - Rows hr3_model and agreement (figures in the README, Results), ``make modelcheck``
    * - 4
      - With the RF pins at 0.15 V, the DC return allowed by the LNA current was 40 ohm per
        pin, which adds 1.23 to the noise factor.
@@ -60,7 +59,8 @@ root.
      - The rows imply 35 whole-receiver transients per run, not 19, so at 4 to 8 CPU minutes
        each a run takes 35 to 60 minutes on 8 cores.
      - costs CI time
-     - 200 ns transients and a cap of 4 CPU minutes per transient, measured.
+     - 140 ns transients with the fitted tone (200 ns before). Their CPU time is recorded in
+       the README (CPU time), and the transients stand in ``signoff/pending``.
      - ``make cputime``, recorded in the README
    * - 6
      - A driver chain of 1.5 times the switch load gives gate edges of 73 to 122 ps against a
@@ -182,16 +182,16 @@ root.
      - ``make corners``
    * - 25
      - Trapezoidal integration at reltol 1e-3 reads nominal HR3 of 53.2 dB at tt where gear
-       reads 103.1 dB on the same deck. A floor adds to the mismatch residue as a vector, so
-       it can mask a failing sample as well as a passing one.
+       at reltol 1e-3 reads 103.1 dB on the same 200 ns deck of the earlier benches. A floor
+       adds to the mismatch residue as a vector, so it can mask a failing sample as well as
+       a passing one.
      - hr3 at tt unreliable
      - Damped trapezoidal integration (xmu 0.45) in every simulation and KLU in the
        transients; 140 ns runs with each baseband tone fitted over a window that starts
        after 40 ns; steps of at most 5 ps in the third-harmonic run, because with steps left
-       to the truncation error the two samples at tt read 8.2 and 2.8 dB away from gear. At
-       tt the nominal HR3 reads 113.8 dB (gear 91.9 dB, both above 90 dB), the gain 29.685 dB
-       (gear 29.691 dB), and the samples 65.2 and 58.8 dB (gear 65.2 and 58.9 dB); at ss_cold
-       and 1.5 GHz 116.6 dB and 28.550 dB (gear 117.0 dB and 28.583 dB).
+       to the truncation error the two samples at tt read 8.2 and 2.8 dB away from gear. The
+       damped runs and their gear references at reltol 1e-4 are compared in the README (CPU
+       time).
      - ``signoff sim signoff/quosix.toml receive --corner tt --samples 2`` (and at ss_cold,
        1.5 GHz) against gear at reltol 1e-4, run by hand on the same 140 ns decks with the
        steps left to the truncation error (at tt nominal a 200 ns deck read over the same

@@ -62,11 +62,13 @@ time above 0.9 V to 46 ps at L = 0.26 um.
 Fix: the bench now times every switch by its own drain current at the corner's threshold
 and prints the turn-off and turn-on sigma per mixer path. The first-stage PMOS is drawn at
 L = 0.2 um as eight separate stripe groups (208 um in all), whose draws average, with the
-first-stage NMOS at 68 um and the second-stage PMOS at 130 um to win back the speed. The
-turn-off sigma is 0.25 ps at ss_cold (two seeds of 50 copies, row lodrv_turnoff), for 7 more
-MOS instances per driver and 9% more driver current. Sensitivity kept for the record: with
-every device as one instance (the first cut) the same bench reads 0.78 ps at ss_cold and
-0.65 ps at ff_cold, and 0.12 ps at ss_cold with the length offsets switched off.
+first-stage NMOS at 68 um and the second-stage PMOS at 130 um to win back the speed. With
+the second stage still one instance, the turn-off sigma was 0.25 ps at ss_cold (two seeds
+of 50 copies), for 7 more MOS instances per driver and 9% more driver current. The present
+driver is that of "LO driver at the crossed corners" below, and row lodrv_turnoff gives its
+figure. Sensitivity kept for the record: with every device as one instance (the first cut)
+the same bench reads 0.78 ps at ss_cold and 0.65 ps at ff_cold, and 0.12 ps at ss_cold with
+the length offsets switched off.
 
 LO phases overlapping at ff_cold under mismatch
 -----------------------------------------------
@@ -74,8 +76,9 @@ Timed at each switch's own threshold, the first-cut driver left a mean gap of 2.
 between adjacent phases at ff_cold but an overlap of 0.5 to 0.6 ps at four sigma, because
 its turn-off sigma there was 0.65 ps. The fixed 0.75 V crossing of the first bench had
 reported a gap of 3.2 ps and hid this.
-Fix: the split first-stage PMOS above. The four-sigma gap at ff_cold is then 1.6 to 1.9 ps
-(row lodrv_gap).
+Fix: the split first-stage PMOS above. With the second stage still one instance, the
+four-sigma gap at ff_cold was then 1.6 to 1.9 ps. The second-stage split of the next entry
+sets the present figure (row lodrv_gap).
 
 LO driver at the crossed corners
 --------------------------------
@@ -209,14 +212,15 @@ Nominal HR3 floor of the trapezoidal integration
 ------------------------------------------------
 With the LO driver's second stage in stripe groups, the receive run at tt with nominal
 devices read an HR3 of 53.2 dB, where the same circuit had read 105 dB before the split and
-reads 83 to 117 dB at the other corners. The same deck with gear integration (reltol of
-1e-3) reads 103.1 dB, with the same gain to 0.001 dB, so the trapezoidal integration sets a
-floor near 53 dB at tt that depends on where its time steps fall on the LO edges. A floor
+reads 83 to 117 dB at the other corners. The same 200 ns deck with gear integration (reltol
+of 1e-3) reads 103.1 dB, with the same gain to 0.001 dB, so the trapezoidal integration sets
+a floor near 53 dB at tt that depends on where its time steps fall on the LO edges. A floor
 adds to a mismatch residue as a vector, so it can hide a failing sample as well as a
 passing one.
 Fix: damped trapezoidal integration (``xmu=0.45`` in the spice options of every
-simulation), with KLU in the transient decks. The same deck then reads 102.5 dB at tt
-(README, CPU time). Gear was not taken because it costs about 1.5 times as much.
+simulation), with KLU in the transient decks. The same deck then reads 102.5 dB at tt, which
+"Settling read as tone" below shows to be a settling figure. Gear was not taken because it
+costs about 1.5 times as much.
 
 Smooth LO sources in the whole-receiver transients
 --------------------------------------------------
@@ -313,6 +317,35 @@ cases the transistors keep out3, so their error sits in stage A, which neither w
 predicts. A first pair of runs with the receive bench's trapezoidal integration read 38.97
 and 51.1 dB; the gear runs replaced them, since that integration has a floor near 53 dB.
 Not fixed: the cause is not found; it stands in the pending list (``doc/model.rst``).
+
+Model path errors taken from a static LO
+----------------------------------------
+The model took each path's own error (mostly its switches' on-resistance, which divides the
+LNA current against the LNA node) from the static core bench, as a loss of that path alone.
+In the switching receiver a path with more on-resistance leaves more charge on the LNA node
+at its turn-off, and the next path takes it. With the two switches of LNA 1's path on lo2p
+made 2% narrower (ss_cold, 1.5 GHz, the per-path deck with ideal BB1 grounds, run by hand on
+the working tree of this change), the static bench reads a 1.25% error of that path at
+3 fLO, while in the switching receiver the path keeps 0.55 of it (0.54 - 0.10j) and the next
+path takes 0.35 of it with the opposite sign (-0.33 + 0.11j). The model's paths' term alone
+read a median HR3 of 56.3 dB at ss_cold and 1.5 GHz, under the transistors' whole median.
+Fix: the per-path deck measures that split at every corner, and the model passes the part
+to the next path (``doc/model.rst``). The paths' term alone then reads 61.6 dB there.
+
+The BB1 input loading on the fundamental alone
+----------------------------------------------
+The first model divided each path's fLO current with the BB1 input impedance that the
+windows move up to fLO, as one impedance per LNA found for equal LNA currents (0.46 + 0.26j
+and its conjugate times z_in), and left the third-harmonic currents unloaded. The two LNAs'
+impedances then differ, which does not fit the equal currents it started from, and a
+third-harmonic residue at the offset meets the same BB1 input as the signal does.
+Fix: the stage currents of both tones go through one matrix, (1 + z_in B)^-1, with B from
+the windows at fLO and 3 fLO and each LNA's loop impedance at both (``doc/model.rst``). With
+ideal windows the signal meets (6 / pi^2) z_in in series with its loop. At 3 fLO the loading
+acts on the pattern (1, -1, 1) over the stages, which the summing stages cancel, so it moves
+the first stage alone: on the blocks of one model run at tt (working tree of this change),
+the model's median first-stage HR3 at 1 GHz reads 38.5 dB with it and 37.2 dB without it,
+and the median HR3 of the outputs 58.75 and 58.76 dB.
 
 Whole run over its bound of 60 minutes
 --------------------------------------

@@ -107,10 +107,10 @@ gain 29.4 dB), where one phase boundary 0.3 ps late would give about 60 dB. That
 (``signoff sim signoff/quosix.toml receive --corner tt --samples 0 --at flo=1.5e9``) had
 the LO driver before its second stage was split into stripe groups. With the present
 driver the receive run at tt and 1 GHz read 53.2 dB with plain trapezoidal integration and
-103.1 dB with gear on the same deck, a floor of the integration. With the damped
-integration, the fitted tone and 5 ps steps in the third-harmonic run it reads 113.8 dB
-(``signoff sim signoff/quosix.toml receive --corner tt --samples 2`` on the tree of commit
-64aa9cd; see the README, CPU time).
+103.1 dB with gear at reltol 1e-3 on the same 200 ns deck of the earlier benches, a floor of
+the integration. With the damped integration, the fitted tone and 5 ps steps in the
+third-harmonic run, the nominal HR3 at tt is row function_tt (QUOSIX datasheet, section
+Figures).
 
 Sign-off
 --------

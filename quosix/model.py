@@ -13,14 +13,18 @@ partly to the next path and is partly lost. A moved turn-off costs the next path
 s of the move, and a moved turn-on costs its own path the weight w of the move, both measured
 by the model bench's per-path deck at the corner. With B[k] = k T/6 the LO boundary,
 
-    start[l, k] = s off[l, k-1] + w on[l, k] + (1 - s - w) B[k]    if on[l, k] >= off[l, k-1]
-                = (on[l, k] + off[l, k-1]) / 2                      otherwise
-    end[l, k]   = off[l, k]                                         if on[l, k+1] >= off[l, k]
-                = start[l, k+1]                                     otherwise
+    start[l, k] = s off0[l, k-1] + (1 - s) on0[l, k] + s d_off[l, k-1] + w d_on[l, k]
+                                                            if on[l, k] >= off[l, k-1]
+                = (on[l, k] + off[l, k-1]) / 2              otherwise
+    end[l, k]   = off0[l, k] + g d_off[l, k]                if on[l, k+1] >= off[l, k]
+                = start[l, k+1]                             otherwise
 
-where two paths overlap the boundary sits in the middle of the overlap. With s + w = 1 the
-start is s off[l, k-1] + (1 - s) on[l, k], and s = 1, w = 0 is the handover rule (the whole
-gap to the next path). The window's Fourier coefficient at the n-th LO harmonic is
+where on0 and off0 are the nominal instants and d_on, d_off a sample's moves from them. The
+nominal window takes the share s of the gap, where two paths overlap the boundary sits in
+the middle of the overlap, and the own gain g is the fraction of its own moved turn-off
+that a path gains. With w = 1 - s and g = 1 the start is s off[l, k-1] + (1 - s) on[l, k]
+whatever the nominal instants, and s = 1, w = 0 is the handover rule (the whole gap to the
+next path). The window's Fourier coefficient at the n-th LO harmonic is
 
     c_n = (1/T) integral over [start, end] of exp(-j n w t) dt
         = (exp(-j n w start) - exp(-j n w end)) / (j 2 pi n)
@@ -129,19 +133,25 @@ def instants(d_on, d_off, period):
     return start + d_on, start + period / PHASES + d_off
 
 
-def windows(on, off, period, share=1.0, weight=0.0):
+def windows(on, off, period, share=1.0, weight=0.0, gain=1.0, reference=None):
     """Start and end (..., 2, 6) of each path's window on its LNA node, for the share s of
-    the gap that the next path takes and the turn-on weight w (the module's docstring)."""
+    the gap that the next path takes, the turn-on weight w and the own gain g (the module's
+    docstring). reference: the nominal (on, off), from which the instants are moved; by
+    default the instants themselves."""
+    reference_on, reference_off = (on, off) if reference is None else reference
     previous_off = np.roll(off, 1, axis=-1)
     previous_off[..., 0] -= period
-    boundary = np.arange(PHASES) * period / PHASES
-    in_gap = share * previous_off + weight * on + (1 - share - weight) * boundary
+    previous_reference = np.roll(reference_off, 1, axis=-1)
+    previous_reference[..., 0] -= period
+    in_gap = (share * previous_reference + (1 - share) * reference_on
+              + share * (previous_off - previous_reference) + weight * (on - reference_on))
     start = np.where(on >= previous_off, in_gap, (on + previous_off) / 2)
     next_start = np.roll(start, -1, axis=-1)
     next_start[..., -1] += period
     next_on = np.roll(on, -1, axis=-1)
     next_on[..., -1] += period
-    end = np.where(next_on >= off, off, next_start)
+    own_end = reference_off + gain * (off - reference_off)
+    end = np.where(next_on >= off, own_end, next_start)
     if np.any(end <= start):
         raise ModelError("a window has no length: the switch instants are out of order")
     return start, end
@@ -193,19 +203,23 @@ def loading_matrix(start, end, period, m, loop):
 
 
 def response(flo, d_on, d_off, y_fund, y_third, z, weights, share=HANDOVER[0], weight=HANDOVER[1],
-             z_in=0j, loop=None, path_error=(None, None), transfer=(STATIC, STATIC)):
+             z_in=0j, loop=None, path_error=(None, None), transfer=(STATIC, STATIC), gain=(1.0, 1.0),
+             nominal_instants=None):
     """Gain, HR3 and first-stage HR3 at one LO frequency.
 
     d_on, d_off, y_fund, y_third: (..., 2, 6); z: (..., 3); weights: (..., 3, 2); share,
-    weight: (2,) at fLO and 3 fLO; z_in: the BB1 input impedance at the offset; loop: (2
+    weight, gain: (2,) at fLO and 3 fLO; z_in: the BB1 input impedance at the offset; loop: (2
     harmonics, 2 LNAs) the LNA loop impedances at fLO and 3 fLO, or None for no loading;
-    path_error, transfer: each path's own error and how it splits, at fLO and 3 fLO.
+    path_error, transfer: each path's own error and how it splits, at fLO and 3 fLO;
+    nominal_instants: (d_on, d_off) from which the window rule moves, by default d_on, d_off.
     Returns dB arrays: gain (..., 3) and hr3 (..., 3) per output, hr3_stage1 (..., 3) per
-    stage.
+    stage; and the complex third-harmonic residues per fundamental, of each output (residue)
+    and stage (residue_stage1).
     """
     period = 1 / flo
     on, off = instants(d_on, d_off, period)
-    bounds = [windows(on, off, period, share[h], weight[h]) for h in (0, 1)]
+    reference = None if nominal_instants is None else instants(*nominal_instants, period)
+    bounds = [windows(on, off, period, share[h], weight[h], gain[h], reference) for h in (0, 1)]
     stage = [stage_currents(y, *bounds[h], period, n, path_error[h], transfer[h])
              for h, (n, y) in enumerate(((1, y_fund), (3, y_third)))]
     if loop is not None and z_in != 0:
@@ -217,7 +231,8 @@ def response(flo, d_on, d_off, y_fund, y_third, z, weights, share=HANDOVER[0], w
     out_third = outputs(stage_third, weights)
     return {"gain": db(abs(out_fund)),
             "hr3": db(abs(out_fund) / abs(out_third)),
-            "hr3_stage1": db(abs(stage_fund) / abs(stage_third))}
+            "hr3_stage1": db(abs(stage_fund) / abs(stage_third)),
+            "residue": out_third / out_fund, "residue_stage1": stage_third / stage_fund}
 
 
 def worst_output(values):
@@ -243,8 +258,8 @@ class Blocks:
     z_loop: (2 harmonics, 2 LNAs, F) impedance around each LNA's output loop at fLO and
         3 fLO (its node against the path in series), from the core bench's run with
         resistors added in series.
-    share, weight: (2,) the share of the gap that the next path takes and the turn-on
-        weight, at fLO and 3 fLO, from the per-path deck.
+    share, weight, gain: (2,) the share of the gap that the next path takes, the turn-on
+        weight and the own gain, at fLO and 3 fLO, from the per-path deck.
     copies: the block copies' own figures that the sigmas were fitted on, kept for the files.
     transfer: (2 harmonics, 2) the part of a path's own error (as the static core bench sees
         it) that the path keeps and the part that the next path takes, from the per-path deck.
@@ -267,10 +282,17 @@ class Blocks:
     z_loop: np.ndarray = None
     share: tuple = HANDOVER[0]
     weight: tuple = HANDOVER[1]
+    gain: tuple = (1.0, 1.0)
     copies: dict = None
     transfer: tuple = (STATIC, STATIC)
     lna_rho: np.ndarray = None
     path_rho: np.ndarray = None
+
+
+def nominal_instants(blocks):
+    """The blocks' mean switch instants (d_on, d_off), each (2, 6)."""
+    return (np.asarray(blocks.d_on)[:, None] + np.zeros((2, PHASES)),
+            np.asarray(blocks.d_off)[:, None] + np.zeros((2, PHASES)))
 
 
 def loop_at(blocks, f):
@@ -342,7 +364,7 @@ def population(blocks, samples=1000, seed=1, sources=SOURCES):
                                              correlation(blocks.path_rho, h, f)) - 1)
         figures = response(flo, d_on, d_off, admittance[0], admittance[1], z, weights,
                            blocks.share, blocks.weight, blocks.z_in, loop_at(blocks, f), path_error,
-                           blocks.transfer)
+                           blocks.transfer, blocks.gain, nominal_instants(blocks))
         for name in result:
             result[name].append(figures[name])
     return {name: np.stack(values, axis=1) for name, values in result.items()}
@@ -359,10 +381,11 @@ def nominal(blocks, shift_on=0.0, shift_off=0.0, d_on=None, d_off=None):
     weights = np.broadcast_to(blocks.weights, (3, 2))
     d_on = (np.asarray(blocks.d_on)[:, None] + np.zeros((2, PHASES)) if d_on is None else d_on) + shift_on
     d_off = (np.asarray(blocks.d_off)[:, None] + np.zeros((2, PHASES)) if d_off is None else d_off) + shift_off
-    result = {"gain": [], "hr3": [], "hr3_stage1": []}
+    result = {"gain": [], "hr3": [], "hr3_stage1": [], "residue": [], "residue_stage1": []}
     for f, flo in enumerate(blocks.flo):
         figures = response(flo, d_on, d_off, blocks.y_fund[..., f], blocks.y_third[..., f], z, weights,
-                           blocks.share, blocks.weight, blocks.z_in, loop_at(blocks, f))
+                           blocks.share, blocks.weight, blocks.z_in, loop_at(blocks, f), gain=blocks.gain,
+                           nominal_instants=nominal_instants(blocks))
         for name in result:
             result[name].append(figures[name])
     return {name: np.stack(values) for name, values in result.items()}

@@ -150,8 +150,8 @@ def measure_blocks(folder, header, cells, copies, drawn=True, shares=True, split
     rule = None
     if shares:
         rule = paths.measure_shares(folder, header, cells, split=split)
-        fitted.share = (rule["fund"]["share"], rule["third"]["share"])
-        fitted.weight = (rule["fund"]["weight"], rule["third"]["weight"])
+        fitted.share, fitted.weight, fitted.gain = (tuple(rule[h][name] for h in ("fund", "third"))
+                                                    for name in ("share", "weight", "gain"))
         if split:
             fitted.transfer = tuple((complex(rule[h]["own"]), complex(rule[h]["next"])) for h in ("fund", "third"))
     return fitted, edges, rule
@@ -199,16 +199,15 @@ def rule_figures(rule):
     """The per-path deck's figures: share, turn-on weight and own gain at fLO and 3 fLO."""
     figures = {}
     for harmonic in ("fund", "third"):
-        for name in ("share", "weight", "residual"):
+        for name in ("share", "weight", "gain", "residual"):
             figures[f"{name}_{harmonic}"] = rule[harmonic][name]
-    figures["own_gain_fund"] = rule["fund"]["own_gain"]
     # a path's own error in the switching receiver: kept by it, and passed to the next path
     for harmonic in ("fund", "third"):
         for part in ("own", "next"):
             figures[f"{part}_{harmonic}_mag"] = abs(rule[harmonic][part])
             figures[f"{part}_{harmonic}_deg"] = float(np.degrees(np.angle(rule[harmonic][part])))
-    figures["moved_on_ps"] = rule["moved_on"] * 1e12
-    figures["moved_off_ps"] = rule["moved_off"] * 1e12
+    for name, value in rule["moves"].items():
+        figures[f"moved_{name}_ps"] = value * 1e12
     return figures
 
 

@@ -1,21 +1,22 @@
 """Per-path deck of the model bench: what a moved switch edge does to each mixer path.
 
-The receiver runs with the drawn core in which every switch reaches its BB1 input through a
-0 V source of its own, so each mixer path's current is read alone. Two tones, at fLO + fLO/8
-and at 3 fLO + fLO/4, give every path's conversion at both harmonics as one phasor over 8
-whole LO periods, after 4 periods of settling. The deck runs as drawn and with the lo2p pulse delayed, and every switch's
-turn-on and turn-off instant is read in the same run from its gate crossing the corner's own
-switch threshold (channel at 0.25 V), as the LO driver bench times its switches.
+The drawn core runs with its bias block and six LO drivers, and every switch reaches its
+BB1 input through a 0 V source of its own, so each mixer path's current is read alone. Two
+tones, at fLO + fLO/8 and at 3 fLO + fLO/4, give every path's conversion at both harmonics
+as one phasor over 8 whole LO periods, after 4 periods of settling. The deck runs as drawn,
+with the lo2p pulse ending 5 ps later, and with it starting 5 ps later, and every switch's
+turn-on and turn-off instant is read in the same run from its gate crossing the corner's
+own switch threshold (channel at 0.25 V), as the LO driver bench times its switches.
 
 A path on phase k conducts over its own interval [on[k], off[k]] and takes a share of the
 gap before it, [off[k-1], on[k]]. To first order a moved instant moves the window of a path
 
-    start[k] -> start[k] + share * d_off[k-1] + weight * d_on[k]        end[k] -> end[k] + d_off[k]
+    start[k] -> start[k] + share * d_off[k-1] + weight * d_on[k]    end[k] -> end[k] + gain * d_off[k]
 
 and its conversion Y conj(c_n) with it. The fit finds the share (the fraction of a moved
 turn-off that the next path loses), the turn-on weight (the fraction of a moved turn-on that
 its own path loses) and the own gain (the fraction of its own moved turn-off that a path
-gains) from all twelve paths at once, at fLO and at 3 fLO.
+gains) from all twelve paths of both moved runs at once, at fLO and at 3 fLO.
 """
 
 import os
@@ -37,7 +38,8 @@ BB1_PORTS = {f"b{stage}{side}": (stage, side) for stage in "abc" for side in "pn
 FLO = 1.5e9
 TONE = 4.472e-3            # -40 dBm available from 2 x 50 ohm, as in the receive bench
 MOVED = 1                  # lo2p, in time order
-MOVE = 5e-12               # the moved pulse starts and ends this much later
+# the moved pulses: one ends 5 ps later, the other starts 5 ps later with the same end
+MOVES = {"off": (0.0, 5e-12), "on": (5e-12, 0.0)}
 SETTLE_PERIODS = 4
 MEASURE_PERIODS = 8
 MAX_STEP = 2e-12
@@ -113,19 +115,19 @@ def ammeter(gate, lna_net):
     return f"i(v.xcore.vsw_{gate}_{lna_net})"
 
 
-def deck(header, cells, flo=FLO, moved=0.0, title="QUOSIX model: per-path conversion", periods=None):
+def deck(header, cells, flo=FLO, moved=(0.0, 0.0), title="QUOSIX model: per-path conversion", periods=None):
     """The core with its ammeters, bias block and six LO drivers, both tones, and the lo2p
-    pulse delayed by `moved`. The BB1 inputs are ideal grounds at the channel's common mode:
-    the model adds the BB1 input impedance at the receiver's own offset, so the paths'
-    currents are taken without it."""
+    pulse's start and end moved later by `moved` (start, end). The BB1 inputs are ideal
+    grounds at the channel's common mode: the model adds the BB1 input impedance at the
+    receiver's own offset, so the paths' currents are taken without it."""
     periods = periods or SETTLE_PERIODS + MEASURE_PERIODS
     tone = offsets(flo)
     with open(os.path.join(bench.ROOT, "benches", "lo_run.inc")) as handle:
         lo = [line for line in handle.read().split("\n") if line.startswith("vlo")]
     if [line.split()[0] for line in lo] != list(LO_SOURCES):
         raise BenchError(f"benches/lo_run.inc does not hold the sources {', '.join(LO_SOURCES)} in this order")
-    lo[MOVED] = (f"vlo2p s2p 0 pulse(0 {{vdd}} {{{MOVED}*tlo/6+{moved:.6e}}} 25p 25p "
-                 f"{{tlo/6-25p}} {{tlo}})")
+    lo[MOVED] = (f"vlo2p s2p 0 pulse(0 {{vdd}} {{{MOVED}*tlo/6+{moved[0]:.6e}}} 25p 25p "
+                 f"{{tlo/6-25p+{moved[1] - moved[0]:.6e}}} {{tlo}})")
     lines = [title, f".include {header}", f".include {cells}", ".option klu",
              f".param flo={flo:.6e} tlo={{1/flo}} frf={flo + tone[1]:.6e} vhalf={TONE} "
              f"fblk={3 * flo + tone[3]:.6e} vblk={TONE}",
@@ -222,56 +224,49 @@ def window_coefficient(n, start, end, period):
     return np.conj((np.exp(-1j * n * omega * start) - np.exp(-1j * n * omega * end)) / (2j * np.pi * n))
 
 
-def path_windows(on, off, share, weight, gain, reference_on, reference_off):
-    """Windows (2, 6) of every path for instants on, off (6,) moved from the reference ones."""
-    previous = np.roll(off, 1)
-    previous_reference = np.roll(reference_off, 1)
-    start = (PRIOR_SHARE * previous_reference + (1 - PRIOR_SHARE) * reference_on
-             + share * (previous - previous_reference) + weight * (on - reference_on))
-    end = reference_off + gain * (off - reference_off)
-    return np.broadcast_to(start, (2, PHASE_COUNT)), np.broadcast_to(end, (2, PHASE_COUNT))
-
-
-def fit(drawn, moved, flo, n, gain=None):
-    """Share, turn-on weight and own gain at harmonic n from the runs as drawn and moved.
+def fit(drawn, moved, flo, n):
+    """Share, turn-on weight and own gain at harmonic n from the run as drawn and the runs
+    with one edge moved.
 
     Each run is (on, off, conversion). The path admittance Y follows from the drawn run's
-    conversion and window; the moved run's conversions are then fitted. With gain given, the
-    own gain is held at it (at 3 fLO a window's two ends pull along nearly one direction).
-    Returns the figures and the fit's residual as a fraction of the moved paths' change.
+    conversion and window; the moved runs' conversions are then fitted together. At 3 fLO
+    a window's two ends pull along nearly one direction, so only runs that move the two
+    edges apart can tell the own gain from the turn-on weight. Returns the figures and the
+    fit's residual as a fraction of the moved paths' change.
     """
     period = 1 / flo
     on0, off0, conv0 = drawn[0], drawn[1], drawn[2][n]
-    on1, off1, conv1 = moved[0], moved[1], moved[2][n]
     # each path's instants are taken within the period of its own phase, the previous
     # phase's turn-off one period back for the first phase
     off0_prev = np.roll(off0, 1)
     off0_prev[0] -= period
     s0 = PRIOR_SHARE * off0_prev + (1 - PRIOR_SHARE) * on0
     admittance = conv0 / window_coefficient(n, s0, off0, period)
-    change = conv1 - conv0
+    change = np.concatenate([run[2][n] - conv0 for run in moved])
 
     def predicted(parameters):
-        share, weight, own = parameters if gain is None else (*parameters, gain)
-        off1_prev = np.roll(off1, 1)
-        off1_prev[0] -= period
-        start = s0 + share * (off1_prev - off0_prev) + weight * (on1 - on0)
-        end = off0 + own * (off1 - off0)
-        return admittance * window_coefficient(n, start, end, period) - conv0
+        share, weight, own = parameters
+        found = []
+        for on1, off1, _ in moved:
+            off1_prev = np.roll(off1, 1)
+            off1_prev[0] -= period
+            start = s0 + share * (off1_prev - off0_prev) + weight * (on1 - on0)
+            end = off0 + own * (off1 - off0)
+            found.append(admittance * window_coefficient(n, start, end, period) - conv0)
+        return np.concatenate(found)
 
     scale = np.linalg.norm(change)
     if not scale > 0:
-        raise BenchError(f"the moved pulse changes no path's conversion at harmonic {n}")
+        raise BenchError(f"the moved pulses change no path's conversion at harmonic {n}")
 
     def residual(parameters):
         difference = (predicted(parameters) - change).ravel() / scale
         return np.concatenate([difference.real, difference.imag])
 
-    guess = [0.8, 0.3, 1.0] if gain is None else [0.8, 0.3]
-    solution = least_squares(residual, guess, xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    solution = least_squares(residual, [0.8, 0.3, 1.0], xtol=1e-12, ftol=1e-12, gtol=1e-12)
     if not solution.success:
         raise BenchError(f"the per-path fit at harmonic {n} did not converge: {solution.message}")
-    share, weight, own = solution.x if gain is None else (*solution.x, gain)
+    share, weight, own = solution.x
     left = np.linalg.norm(residual(solution.x))
     return {"share": float(share), "weight": float(weight), "gain": float(own), "residual": float(left)}
 
@@ -318,7 +313,7 @@ def transfer(folder, header, text, found, flo, window_start, periods, drawn):
     cells_path = os.path.join(where, "cells_ammeters.spice")
     with open(cells_path, "w") as handle:
         handle.write(changed)
-    bench.run_ngspice(where, "paths", deck(header, cells_path, flo, 0.0, periods=periods))
+    bench.run_ngspice(where, "paths", deck(header, cells_path, flo, periods=periods))
     try:
         run = read_run(where, found, flo, window_start)
     except MeasureError as error:
@@ -343,7 +338,7 @@ def measure_shares(folder, header, cells, flo=FLO, window_start=None, periods=No
     with open(cells) as handle:
         text, found = ammeter_core(handle.read())
     runs = {}
-    for label, moved in (("drawn", 0.0), ("moved", MOVE)):
+    for label, moved in (("drawn", (0.0, 0.0)),) + tuple(MOVES.items()):
         where = os.path.join(folder, f"paths_{label}")
         os.makedirs(where, exist_ok=True)
         cells_path = os.path.join(where, "cells_ammeters.spice")
@@ -354,16 +349,13 @@ def measure_shares(folder, header, cells, flo=FLO, window_start=None, periods=No
             runs[label] = read_run(where, found, flo, window_start)
         except MeasureError as error:
             raise BenchError(str(error)) from None
-    # a path's window ends at its own turn-off; the free fit at fLO checks that it gains
-    # all of it
-    free = fit(runs["drawn"], runs["moved"], flo, 1)
-    first = fit(runs["drawn"], runs["moved"], flo, 1, gain=1.0)
-    first["own_gain"] = free["gain"]
-    third = fit(runs["drawn"], runs["moved"], flo, 3, gain=1.0)
-    moved_on = runs["moved"][0][MOVED] - runs["drawn"][0][MOVED]
-    moved_off = runs["moved"][1][MOVED] - runs["drawn"][1][MOVED]
+    moved = [runs[label] for label in MOVES]
+    first = fit(runs["drawn"], moved, flo, 1)
+    third = fit(runs["drawn"], moved, flo, 3)
+    moves = {f"{label}_{edge}": runs[label][e][MOVED] - runs["drawn"][e][MOVED]
+             for label in MOVES for e, edge in enumerate(("on", "off"))}
     if split:
         parts = transfer(folder, header, text, found, flo, window_start, periods, runs["drawn"])
         first["own"], first["next"] = parts[1]
         third["own"], third["next"] = parts[3]
-    return {"fund": first, "third": third, "moved_on": moved_on, "moved_off": moved_off, "runs": runs}
+    return {"fund": first, "third": third, "moves": moves, "runs": runs}

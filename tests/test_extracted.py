@@ -21,8 +21,8 @@ def test_stripes_of_one_transistor_merge_with_areas_on_their_nodes():
     assert extracted.number(words["w"]) == pytest.approx(14e-6)
     assert words["ng"] == "2"
     # X1 is turned: its source area lies on a, so a carries 2p + 2p
-    assert extracted.number(words["ad"]) == pytest.approx(4e-12)
-    assert extracted.number(words["as"]) == pytest.approx(2e-12)
+    assert extracted.number(words["ad"]) == pytest.approx(4e-12, rel=1e-6, abs=0)
+    assert extracted.number(words["as"]) == pytest.approx(2e-12, rel=1e-6, abs=0)
     assert extracted.number(words["pd"]) == pytest.approx(12e-6)
     assert extracted.number(words["ps"]) == pytest.approx(6e-6)
     assert words["l"] == "0.13u" and words["pre_layout"] == "0"

@@ -97,8 +97,8 @@ def test_window_runs_from_the_previous_turn_off_in_a_gap():
     later_off = d_off.copy()
     later_off[0, 1] += 2e-12             # a turn-off moves the boundary with it
     moved = ideal_windows(period, d_off=later_off)
-    assert moved[1][0, 1] == pytest.approx(end[0, 1] + 2e-12)
-    assert moved[0][0, 2] == pytest.approx(start[0, 2] + 2e-12)
+    assert moved[1][0, 1] == pytest.approx(end[0, 1] + 2e-12, rel=1e-6, abs=0)
+    assert moved[0][0, 2] == pytest.approx(start[0, 2] + 2e-12, rel=1e-6, abs=0)
 
 
 def test_window_boundary_sits_in_the_middle_of_an_overlap():
@@ -203,7 +203,7 @@ def test_fit_edges_keeps_the_shared_driver():
     d_on, d_off, cov = modelbench.fit_edges(edges)
     assert cov.shape == (4, 4)
     # both paths of a driver take the mean over all paths
-    assert d_off == pytest.approx([(7.1e-11 + 7.5e-11 + 2 * 6e-11) / 4] * 2)
+    assert d_off == pytest.approx([(7.1e-11 + 7.5e-11 + 2 * 6e-11) / 4] * 2, rel=1e-6, abs=0)
 
 
 def test_garbled_simulator_output_fails_clearly():
@@ -321,3 +321,29 @@ def test_passed_path_error_lands_on_the_next_path_of_its_lna():
     expected = plain.copy()
     expected[stage_of_next] += moved
     assert np.allclose(passed, expected, rtol=0, atol=1e-15)
+
+
+def test_share_and_turn_on_weight_move_the_windows():
+    # a moved turn-off costs the next path the share of it, a moved turn-on costs its own
+    # path the weight of it, and a path gains the own gain of its own moved turn-off;
+    # instants in ps, moved from the nominal ones
+    period = 1000.0
+    on, off = model.instants(np.zeros((2, 6)), np.full((2, 6), -5.0), period)
+    rule = {"share": 0.8, "weight": 0.3, "gain": 0.85, "reference": (on, off)}
+    start, end = model.windows(on, off, period, **rule)
+    later_off = off.copy()
+    later_off[0, 1] += 1.0
+    moved = model.windows(on, later_off, period, **rule)
+    assert moved[1][0, 1] - end[0, 1] == pytest.approx(0.85, abs=1e-9)
+    assert moved[0][0, 2] - start[0, 2] == pytest.approx(0.8, abs=1e-9)
+    later_on = on.copy()
+    later_on[0, 2] += 1.0
+    moved = model.windows(later_on, off, period, **rule)
+    assert moved[0][0, 2] - start[0, 2] == pytest.approx(0.3, abs=1e-9)
+    assert np.allclose(moved[1], end, rtol=0, atol=1e-9)
+    # the nominal window takes the share of the gap before it
+    assert start[0, 2] == pytest.approx(0.8 * off[0, 1] + 0.2 * on[0, 2], abs=1e-9)
+    # with w = 1 - s and g = 1 the nominal instants do not matter
+    plain = model.windows(later_on, later_off, period, share=0.75, weight=0.25)
+    referred = model.windows(later_on, later_off, period, share=0.75, weight=0.25, reference=(on, off))
+    assert np.allclose(plain, referred, rtol=0, atol=1e-9)

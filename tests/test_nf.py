@@ -23,10 +23,10 @@ def test_components_sum_parts_and_keep_repeated_names(tmp_path):
         "onoise_spectrum = 5e-9",
     ]) + "\n")
     total, leaves = nf.components(nf.read_print(path))
-    assert total == pytest.approx(25e-18)
-    assert leaves["onoise_rsp_thermal"] == pytest.approx(9e-18)
+    assert total == pytest.approx(25e-18, rel=1e-6, abs=0)
+    assert leaves["onoise_rsp_thermal"] == pytest.approx(9e-18, rel=1e-6, abs=0)
     assert "onoise_rsp" not in leaves
-    assert leaves["onoise_n.x1.m1.nsg13_lv_nmos_flicker"] == pytest.approx(16e-18)
+    assert leaves["onoise_n.x1.m1.nsg13_lv_nmos_flicker"] == pytest.approx(16e-18, rel=1e-6, abs=0)
     assert nf.group("onoise_rsp_thermal") == "source"
 
 

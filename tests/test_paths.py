@@ -60,44 +60,46 @@ def test_crossings_interpolate_both_directions():
     assert paths.crossings(time, value, 0.25, False) == pytest.approx([2.75])
 
 
-def runs_for(share, weight, gain, move_on=4.8e-12, move_off=5.1e-12):
-    """Conversions of every path as drawn and with lo2p moved, made by the window rule."""
+def runs_for(share, weight, gain):
+    """Conversions of every path as drawn and with lo2p's end or start moved, made by the
+    window rule."""
     rng = np.random.default_rng(5)
     on = np.arange(6) * PERIOD / 6 + 40e-12
     off = on + PERIOD / 6 - 20e-12
     admittance = {n: 0.02 * model.path_signs() * np.exp(1j * rng.uniform(-0.3, 0.3, (2, 6))) for n in (1, 3)}
-    reference = (on.copy(), off.copy())
+    previous_reference = np.roll(off, 1)
+    previous_reference[0] -= PERIOD
+    start_reference = paths.PRIOR_SHARE * previous_reference + (1 - paths.PRIOR_SHARE) * on
 
     def conversions(on_now, off_now):
         previous = np.roll(off_now, 1)
         previous[0] -= PERIOD
-        previous_reference = np.roll(reference[1], 1)
-        previous_reference[0] -= PERIOD
-        start = (paths.PRIOR_SHARE * previous_reference + (1 - paths.PRIOR_SHARE) * reference[0]
-                 + share * (previous - previous_reference) + weight * (on_now - reference[0]))
-        end = reference[1] + gain * (off_now - reference[1])
+        start = start_reference + share * (previous - previous_reference) + weight * (on_now - on)
+        end = off + gain * (off_now - off)
         return {n: admittance[n] * paths.window_coefficient(n, start, end, PERIOD) for n in (1, 3)}
 
-    moved_on, moved_off = on.copy(), off.copy()
-    moved_on[1] += move_on
-    moved_off[1] += move_off
-    return (on, off, conversions(on, off)), (moved_on, moved_off, conversions(moved_on, moved_off))
+    runs = []
+    for move_on, move_off in ((0.0, 5.9e-12), (4.8e-12, -1.1e-12)):
+        moved_on, moved_off = on.copy(), off.copy()
+        moved_on[1] += move_on
+        moved_off[1] += move_off
+        runs.append((moved_on, moved_off, conversions(moved_on, moved_off)))
+    return (on, off, conversions(on, off)), runs
 
 
-def test_fit_recovers_share_weight_and_gain():
-    drawn, moved = runs_for(share=0.78, weight=0.35, gain=0.97)
-    first = paths.fit(drawn, moved, FLO, 1)
-    assert first["share"] == pytest.approx(0.78, abs=1e-6)
-    assert first["weight"] == pytest.approx(0.35, abs=1e-6)
-    assert first["gain"] == pytest.approx(0.97, abs=1e-6)
-    assert first["residual"] < 1e-6
-    third = paths.fit(drawn, moved, FLO, 3, gain=first["gain"])
-    assert third["share"] == pytest.approx(0.78, abs=1e-6)
-    assert third["weight"] == pytest.approx(0.35, abs=1e-6)
+def test_fit_recovers_share_weight_and_gain_at_both_harmonics():
+    drawn, moved = runs_for(share=0.78, weight=0.35, gain=0.85)
+    for n in (1, 3):
+        found = paths.fit(drawn, moved, FLO, n)
+        assert found["share"] == pytest.approx(0.78, abs=1e-6)
+        assert found["weight"] == pytest.approx(0.35, abs=1e-6)
+        assert found["gain"] == pytest.approx(0.85, abs=1e-6)
+        assert found["residual"] < 1e-6
 
 
 def test_fit_reads_the_handover_rule():
     drawn, moved = runs_for(share=1.0, weight=0.0, gain=1.0)
-    first = paths.fit(drawn, moved, FLO, 1)
-    assert first["share"] == pytest.approx(1.0, abs=1e-6)
-    assert first["weight"] == pytest.approx(0.0, abs=1e-6)
+    found = paths.fit(drawn, moved, FLO, 3)
+    assert found["share"] == pytest.approx(1.0, abs=1e-6)
+    assert found["weight"] == pytest.approx(0.0, abs=1e-6)
+    assert found["gain"] == pytest.approx(1.0, abs=1e-6)

@@ -71,10 +71,9 @@ percentile is 24 to 27 dB, from an LNA-pair gain mismatch of 2.9 to 4.0% at 3fLO
 summing stage cancels. The model is 2.4 dB pessimistic against the transistors with one
 turn-off moved by 5 ps, and misses a smaller turn-on effect (`doc/model.rst`, pending).
 The nominal HR3 reads 113 to 119 dB at every corner. At that level it shows the
-integration rather than the circuit (gear at reltol 1e-4 reads 91.9 dB at tt), but it is
-clear of the rows by far, and the mismatch samples read within 0.1 dB of gear (see CPU
-time). The commit before read 53.2 dB at tt through a floor of plain trapezoidal
-integration, and its worse sample there 50.9 dB.
+integration rather than the circuit (gear reads it lower at tt), but it is clear of the
+rows by far, and the mismatch samples read within 0.1 dB of gear. CPU time below gives the
+gear figures and those of the commit before.
 
 Other figures of the same runs: gain 29.7 dB at tt (27.4 to 31.6 dB over the corners),
 first-stage HR3 (at the BB1 outputs) 33 to 46 dB, output phase error at most 0.68 degrees,
@@ -254,7 +253,8 @@ same window). The figures are the gain and HR3 of the worst output:
 The gains agree within 0.033 dB, the samples' HR3 within 0.1 dB, and the nominal HR3 is
 above 90 dB in both at tt. The figures of this tree come from `signoff sim
 signoff/quosix.toml receive --corner tt --samples 2` and `--corner ss_cold --at flo=1.5e9`
-on the tree of commit 64aa9cd, and so do the CPU times above. Gear reads the nominal HR3 at
+on the tree of commit 64aa9cd, and so do the CPU times above. The sign-off run of f30067e
+reads the nominal HR3 at tt 0.1 dB lower (row function_tt). Gear reads the nominal HR3 at
 tt lower than the damped integration; at that level both are at their numerical floor, and
 no row comes near it. The commit before read 53.2 dB there with plain trapezoidal
 integration, and the worse of its two samples at tt read 50.9 dB through that floor.
