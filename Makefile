@@ -115,8 +115,9 @@ stripes: extract
 	  --out ../model | tee ../model.log
 
 # The datasheet's plots and row tables in doc/, from the runs that make test left in build/signoff
+# and those of make stripes
 datasheet: doc/layout.png
-	$(PYTHON) -m quosix.datasheet build/signoff doc
+	$(PYTHON) -m quosix.datasheet build/signoff build/stripes/model/spec doc
 
 clean:
 	rm -rf build

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete failing cases through
 it, and again later on a second reading of the plan and the specification. The first whole
 receiver was then reviewed as netlists, with its LO driver bench rerun at ss_cold (cases 11
-to 16), and the signed-off receiver once more (case 25). This table keeps each case that
-held, what was changed, and the run that now covers it. Commands are run from the project
+to 16), the signed-off receiver once more (cases 19 to 24), its faster transients and the
+model against the receiver's own Monte Carlo (cases 25, 33 and 34). This table keeps each
+case that held, what was changed, and the run that now covers it. Cases 26 to 32 concern
+the bias and the variants, which are not built yet. Commands are run from the project
 root.
 
 .. list-table::
@@ -180,6 +182,37 @@ root.
        stage was split into stripe groups. The input match (stretch) misses at every
        crossing and stands in ``signoff/pending``.
      - ``make corners``
+   * - 19
+     - The model gave the whole gap between two paths to the next path. Measured, a path
+       gains all of a later turn-off of its own, but the next path on the same LNA node
+       loses only part of it, and a later turn-on costs its own path part of the move.
+     - hr3_model margin overstated
+     - Each path takes its own conduction interval and a share s of the gap before it, with
+       the share, the turn-on weight w and the own gain g fitted at every corner by the
+       model bench's per-path deck (the core with its six drivers, an ammeter on every
+       switch, the lo2p pulse's end and start moved 5 ps in turn). At 3 fLO it reads
+       s = 0.74, w = 0.17, g = 1.05 at ss_cold and 0.87, 0.10, 1.00 at tt
+       (``doc/model.rst``).
+     - Model bench at every corner (per-path deck, row hr3_model); ``make modelcheck``
+   * - 20
+     - The edge check fed the model the pulse's shift, and compared the summing outputs,
+       which cannot place an error of the pattern (1, -1, 1) over the three stages.
+     - model_check unfounded
+     - The edges bench reads every switch's turn-on and turn-off in its own run, at the
+       corner's threshold, feeds those to the model, and compares the residue that the
+       moved edge adds to each BB1 stage and each output (``doc/model.rst``).
+     - ``make modelcheck``, recorded in ``doc/model.rst``; open in ``signoff/pending``
+       (model_check)
+   * - 24
+     - The kit draws one 2 nm length offset per MOS instance whatever its width, so the
+       simulated sigma of a wide device depends on how many instances it is written as,
+       and the main figure rests on that unstated rule.
+     - the main figure rests on a netlist rule
+     - The rule is stated in the README (Blocks) and ``doc/model.rst``, with the devices that
+       follow it. ``make stripes`` gives hr3_model with every LO driver device written as one
+       instance beside the figure as designed. The driver is not drawn yet, so the
+       extraction's stripe groups are still to be kept when it is.
+     - ``make stripes``, recorded in ``doc/model.rst``; fault lodrv_one_instance
    * - 25
      - Trapezoidal integration at reltol 1e-3 reads nominal HR3 of 53.2 dB at tt where gear
        at reltol 1e-3 reads 103.1 dB on the same 200 ns deck of the earlier benches. A floor
@@ -196,4 +229,23 @@ root.
        1.5 GHz) against gear at reltol 1e-4, run by hand on the same 140 ns decks with the
        steps left to the truncation error (at tt nominal a 200 ns deck read over the same
        window), recorded in the README (CPU time)
-
+   * - 33
+     - The model's lower tail was too heavy against a Monte Carlo of the whole transistor
+       receiver, most at ss_cold and 1.5 GHz, where its median sat about 7 dB under the
+       transistors' of another draw.
+     - the main figure and every timing budget rest on a model that no population had
+       checked
+     - The model was fed one term at a time. Three terms made the difference: a path's
+       on-resistance error, which the static core bench sees as a loss of that path alone
+       while the switching receiver passes most of it to the next path; the BB1 input
+       impedance at the offset, which loads the third-harmonic residues as it loads the
+       signal; and the nominal admittances, taken from the mean of 20 mismatched cores. The
+       window share of case 19 moves the other way.
+     - ``make montecarlo``, recorded in ``doc/model.rst``
+   * - 34
+     - Figures disagreed between the README and the documents, among them the nominal HR3 at
+       tt, gear's nominal HR3, the driver's turn-on sigma, the four-sigma gap and the model's
+       median at 1 GHz.
+     - a reader cannot tell which figure stands
+     - Each figure is given once, with its run, and the other places refer to it.
+     - read

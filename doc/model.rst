@@ -42,7 +42,7 @@ instance draws its own mismatch.
   phase and the switch's on-resistance against the LNA output node. An LNA's part of the
   error is the mean over its six paths, and only the difference between the two LNAs of one
   core counts. Each path's own part is the rest. The gain and phase parts of each error are
-  drawn with the correlation that the copies show (0.96 to 0.999), because one device sets
+  drawn with the correlation that the copies show (0.88 to 0.999), because one device sets
   both. The first phase runs again with 20 ohm in series with each BB1 input pin, at fLO and
   3 fLO, for the impedance around each LNA's output loop.
 - One core with nominal devices, on the plain header, for the nominal admittances. The mean
@@ -74,30 +74,76 @@ input through a 0 V source of its own, so every path's current is read alone. Tw
 at fLO + fLO/8 and 3 fLO + fLO/4, give each path's conversion at both harmonics as one
 phasor over 8 whole LO periods, after 4 periods of settling. Every switch's turn-on and
 turn-off are read in the same run, from its gate crossing the corner's own threshold (the
-nominal switch's threshold plus the channel's 0.25 V). The deck runs three times:
+nominal switch's threshold plus the channel's 0.25 V). The deck runs four times:
 
 - as drawn;
-- with the lo2p pulse 5 ps later, which moves its switches' turn-on by 4.99 to 5.01 ps and
-  their turn-off by 5.02 ps. A least-squares fit over all twelve paths gives the share s and
-  the weight w, at fLO and at 3 fLO, with each path's end held at its own turn-off. At fLO a
-  free fit of that end gives 0.89 to 0.93 of the move, near the rule's 1. At 3 fLO a window's
-  two ends pull along nearly one direction, so the end is held there;
+- with the lo2p pulse ending 5 ps later, which moves its switches' turn-off by 5.2 to 6.0 ps;
+- with the lo2p pulse starting 5 ps later and ending as before, which moves the turn-on by
+  4.7 to 5.0 ps and the turn-off by -0.2 to -1.2 ps, because the gate then peaks lower.
+  A least-squares fit over all twelve paths of both moved runs gives the share s, the
+  weight w and the own gain g, at fLO and at 3 fLO. At 3 fLO a window's two ends pull along
+  nearly one direction, so only the two runs that move them apart can tell g from w;
 - with the two switches of LNA 1's path on lo2p 2% narrower, for how a path's own error
   splits between it and the next path (below).
 
 The BB1 inputs of the deck are ideal grounds at 0.25 V. The deck's offsets are 0.19 and
 0.38 GHz, where BB1's input impedance is not the one at 10 MHz, and the model adds that
-impedance at the receiver's own offset itself (next section). This is a modelling choice.
-With the three BB1 stages in place of the grounds, the same deck at ss_cold (run by hand on
-the working tree of this change) reads s = 0.76 and w = 0.23 at fLO, and s = 0.856 and
-w = 0.18 at 3 fLO, against 0.72, 0.26, 0.856 and 0.19 with the grounds. The settling was
-shown on a 40-period run of the deck with the BB1 stages and 16-period windows: windows
-that start after 4, 8, 16 and 24 periods read the share within 0.005 of each other, and
-steps of 1 ps and 2 ps read it within 0.001. A window of 16 periods (offsets of fLO/16 and
-fLO/8) reads s = 0.77 and w = 0.26 at fLO and 0.84 and 0.19 at 3 fLO. The fit leaves 6 to 21%
-of the moved paths' change unexplained.
+impedance at the receiver's own offset itself (next section). The grounds, the window and the
+moved edges are modelling choices, each checked on an earlier form of the deck at ss_cold
+(run by hand on the working tree of this change), which delayed the whole lo2p pulse and
+held g at 1. With the three BB1 stages in place of the grounds it read s = 0.76 and w = 0.23
+at fLO and s = 0.856 and w = 0.18 at 3 fLO, against 0.72, 0.26, 0.856 and 0.19 with the
+grounds. A 16-period window (offsets of fLO/16 and fLO/8) read 0.77, 0.26, 0.84 and 0.19.
+On a 40-period run, windows that start after 4, 8, 16 and 24 periods read the share within
+0.005 of each other, and steps of 1 ps and 2 ps read it within 0.001. Held at g = 1, that
+form read s = 0.856 and w = 0.19 at 3 fLO, where the two single-edge runs read s = 0.74,
+w = 0.17 and g = 1.05: a whole delayed pulse moves both ends of a window alike and cannot
+tell g from w.
 
-.. include:: model_rule.rst
+The fit leaves part of the moved paths' change unexplained (the residual below, as a
+fraction of the change). The run with the start moved shows most of it: there the own
+path's third-harmonic conversion turns by about 1.5 ps worth at right angles to any edge
+move, which no window rule holds.
+
+The deck's figures at each corner (model bench runs of ``signoff sim signoff/quosix.toml
+model --corner CORNER`` on the working tree of this change, which ``make test`` repeats):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gap
+     - s, w, g at fLO
+     - s, w, g at 3 fLO
+     - Residual at fLO, 3 fLO
+     - Own, next at 3 fLO
+   * - tt
+     - 6.1 ps
+     - 0.89, 0.15, 1.00
+     - 0.87, 0.10, 1.00
+     - 7%, 12%
+     - 0.67 at -3 deg, 0.49 at 179 deg
+   * - ss_cold
+     - 23.3 ps
+     - 0.84, 0.38, 1.06
+     - 0.74, 0.17, 1.05
+     - 17%, 29%
+     - 0.55 at -11 deg, 0.35 at 162 deg
+   * - ss_hot
+     - 19.5 ps
+     - 0.85, 0.38, 1.07
+     - 0.74, 0.18, 1.04
+     - 17%, 28%
+     - 0.61 at -10 deg, 0.38 at 164 deg
+   * - ff_cold
+     - 3.8 ps
+     - 0.91, 0.11, 0.98
+     - 0.90, 0.09, 0.99
+     - 5%, 9%
+     - 0.73 at -2 deg, 0.55 at -177 deg
+
+The gap is the LO driver bench's mean gap from one phase's turn-off to the next one's
+turn-on. The last column is the split of a path's own error (next section).
 
 The BB1 input seen from the LNAs
 --------------------------------
@@ -125,15 +171,213 @@ path takes 0.35 of it with the opposite sign; at tt 0.67 and 0.49. The model pas
 to the next path of the same LNA. The LNA's own error scales its current in every window
 alike, so it is not split.
 
-.. include:: model_figures.rst
+Figures
+-------
+Row hr3_model before and after this model, HR3 of the worst output at the 1st percentile of
+1,000 drawn receivers, at the worst LO frequency, which is 1.5 GHz at every corner. "Before"
+is the first model (handover rule, static path errors, the fundamental alone loaded by the
+BB1 input, nominal admittances from the mean of the copies), from ``make test`` in a clean
+clone of commit f30067e. "After" is this model, from the model bench runs named above. The
+95% bounds of the 1st percentile come from the binomial law of the number of samples under
+it; they hold the population's sampling only, not that of the sigmas, which come from 50
+drivers and 20 cores (about 10% and 16% of a sigma, one standard error).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After (95% bounds)
+     - Median
+     - First-stage HR3, 1st percentile
+     - Turn-off / turn-on sigma
+     - LNA pair gain sigma at 3fLO
+     - Path gain sigma at 3fLO
+   * - tt
+     - 46.8 dB
+     - 48.1 dB (46.8 to 48.5)
+     - 56.3 dB
+     - 26.6 dB
+     - 0.26 / 0.30 ps
+     - 3.5%
+     - 0.10%
+   * - ss_cold
+     - 45.4 dB
+     - 47.3 dB (46.1 to 48.2)
+     - 55.5 dB
+     - 27.5 dB
+     - 0.26 / 0.36 ps
+     - 3.3%
+     - 0.32%
+   * - ss_hot
+     - 45.1 dB
+     - 47.1 dB (46.0 to 47.6)
+     - 55.0 dB
+     - 28.6 dB
+     - 0.28 / 0.37 ps
+     - 2.9%
+     - 0.24%
+   * - ff_cold
+     - 48.5 dB
+     - 49.5 dB (48.5 to 50.1)
+     - 57.6 dB
+     - 25.4 dB
+     - 0.22 / 0.23 ps
+     - 4.0%
+     - 0.04%
+
+The nominal receiver of each corner reads 111 to 117 dB. The LNA pair's gain mismatch of 3
+to 4% leaves the first stage at 25 to 29 dB, and the summing stage cancels it.
+
+Error budget
+------------
+The model bench prints hr3_model at the worst frequency with each error source drawn alone,
+from the same draws as the whole population, and the datasheet gives the table at every
+corner (QUOSIX datasheet, section Error budget of hr3_model). At 1.5 GHz the turn-off timing
+alone reads 49.0 to 50.0 dB, the paths' own errors alone 51.1 dB at ss_cold, 52.5 dB at
+ss_hot, 56.4 dB at tt and 61.5 dB at ff_cold, the turn-on timing alone 60 to 70 dB, and
+each of the LNA pair, BB1 and SUM alone 88 dB or more. The timing sets the figure at every
+corner; at the slow corners the paths come close.
 
 The receiver's own Monte Carlo
 ------------------------------
-.. include:: model_montecarlo.rst
+``make montecarlo`` runs the receive bench on 20 fixed-seed samples at tt with fLO = 1 GHz
+and at ss_cold with fLO = 1.5 GHz (extracted core), and the model bench at both corners, and
+compares HR3 and first-stage HR3 of the worst output: the transistors' median with its 95%
+interval from the order statistics, their lower quartile and lowest sample, against the
+model's median, lower quartile and 10th percentile at the same corner and fLO. The model's
+median must lie in the transistors' interval and its lower quartile no more than 1 dB above
+theirs. Twenty samples say nothing of the 1st percentile itself, but a model whose bulk is
+right in both directions is the one whose tail the row may trust.
+
+The receive runs were started by hand with the target's commands before the target was
+written (about two hours on 8 cores, beside other runs), the model runs are those of the
+table above, and the target's last step (``python3 -m quosix.montecarlo build/montecarlo``)
+read them. HR3 of the worst output, dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Figure
+     - Transistors: median (95% interval), quartile, lowest
+     - Model: median, quartile, 10th percentile
+     - Held
+   * - tt, 1 GHz
+     - HR3
+     - 59.9 (58.2 to 65.2), 58.0, 55.2
+     - 59.4, 56.4, 54.2
+     - yes
+   * - tt, 1 GHz
+     - first-stage HR3
+     - 39.7 (35.6 to 46.1), 35.4, 30.9
+     - 38.6, 33.7, 30.9
+     - yes
+   * - ss_cold, 1.5 GHz
+     - HR3
+     - 57.7 (57.4 to 62.7), 57.3, 53.8
+     - 55.5, 53.0, 51.0
+     - median 1.8 dB under the interval
+   * - ss_cold, 1.5 GHz
+     - first-stage HR3
+     - 40.0 (38.1 to 43.8), 37.8, 32.7
+     - 39.3, 35.2, 32.5
+     - yes
+
+The model holds at tt. At ss_cold and 1.5 GHz its median lies 1.8 dB under the transistors'
+interval, on the pessimistic side, and its quartile 4.4 dB under theirs. The gap stands in
+``signoff/pending`` as model_population.
+
+Terms fed one at a time. The first model was held against another draw of transistor
+samples in the design review (a median of 59.6 dB at tt, of 59.9 dB at ss_cold and 1.5 GHz,
+where the model read 57.8 and 52.8 dB). Each candidate below was taken out of the model as
+it now stands, one at a time, on the blocks of the model runs above; the medians of HR3 of
+the worst output, dB, at tt and 1 GHz and at ss_cold and 1.5 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - tt, 1 GHz
+     - ss_cold, 1.5 GHz
+   * - as it stands
+     - 59.4
+     - 55.5
+   * - a path's own error kept whole by it, as the static core bench sees it
+     - 58.9
+     - 53.7
+   * - nominal admittances from the mean of the 20 copies (nominal HR3 75 and 68 dB)
+     - 59.1
+     - 55.4
+   * - no BB1 input loading at 3 fLO (first-stage median 37.2 and 37.4 dB against 38.6
+       and 39.3 dB)
+     - 59.4
+     - 55.5
+   * - gain and phase parts of the errors drawn apart
+     - 59.2
+     - 55.7
+   * - the handover rule in place of the share, weight and own gain
+     - 59.2
+     - 55.6
+   * - the switch edges' sigma halved
+     - 64.1
+     - 59.1
+
+The paths' own errors made the largest difference at ss_cold, where the switches' on-
+resistance is highest. The switch timing sets the spread at both points, and the edge
+check below finds the model's residue for a moved turn-off 1.5 to 2.5 dB over the
+transistors' at the outputs that matter, which is about the remaining gap. The other
+candidates were read as follows. The LO driver bench at tt reads a turn-off sigma of 0.27 ps
+at 1 GHz against 0.25 to 0.26 ps at 1.5 GHz on the same two seeds (``signoff sim
+signoff/quosix.toml lodrv --corner tt --samples 2 --at flo=1e9,1.5e9``), so taking the
+instants at 1.5 GHz makes the model slightly optimistic at 1 GHz, the wrong sign to explain
+the gap. The two paths of one phase move alike in the per-path deck (LNA 1's and LNA 2's
+paths within 0.02 ps), so pairing switches into paths holds. The driver bench times its
+switches 4 ps later at turn-on and 1.8 ps later at turn-off than the gate crossings on the
+extracted core at ss_cold, a shift common to every phase that moves only the nominal gap.
+In a receive sample every device draws its own mismatch (the sample header loads the kit's
+mismatch sections for MOS, rppd and cmim). The nominal admittances matter little for the
+bulk (0.1 to 0.3 dB) but set the nominal receiver, and are now taken from a nominal core.
 
 Checks against the transistors
 ------------------------------
-.. include:: model_edges.rst
+``make modelcheck`` runs the ``edges`` bench three times at ss_cold and fLO = 1.5 GHz: the
+receiver as drawn, with the lo2p pulse ending 5 ps later, and with it starting 5 ps later
+with the same end. Each run is the receive bench's two transients with gear integration on
+the extracted core, and reads every switch's turn-on and turn-off in the same run. The
+model takes those instants with nominal blocks of the same corner. The runs as drawn carry
+a first-stage residue of their own (41.4 dB in every stage on the transistors, 46.8 dB in
+the model, a pattern (1, -1, 1) that the summing stages cancel), so the check compares the
+residue that each moved edge adds to that of the run as drawn, in every stage and output.
+The figures below come from one ``make modelcheck`` on the working tree of this change; dB
+under the fundamental, and the model less the transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Moved switch edges
+     - out1, out2, out3
+     - VA, VB, VC
+   * - end moved
+     - turn-off 5.89 ps, turn-on 0.04 ps
+     - transistors 38.9, 40.7, 54.3; model -1.5, -2.5, +1.4
+     - transistors 38.5, 47.9, 42.6; model -1.9, -4.3, -0.9
+   * - start moved
+     - turn-on 4.68 ps, turn-off -1.13 ps
+     - transistors 51.4, 52.6, 61.6; model +3.4, +11.9, -6.2
+     - transistors 50.7, 57.5, 55.0; model +7.6, +2.0, -1.0
+
+The check misses the 1 dB asked. With the turn-off moved, the model reads a larger residue
+than the transistors on every stage and on the two outputs that carry it, by 0.9 to 4.3 dB,
+which is the pessimistic side. With the turn-on moved, the transistors read much more in
+stage A (LNA 2's own path on lo2p) than any window rule gives: the own path's third-harmonic
+conversion turns at right angles to an edge move (the per-path deck above). Three forms of
+the rule were held against the same runs, with the worst departure over stages and outputs:
+the handover rule 9.0 dB, the share and weight of a whole delayed pulse with g held at 1
+14.1 dB, and the present rule 11.9 dB. The turn-on timing alone is 60 to 70 dB in the error
+budget, so this miss moves the main figure little; the turn-off case, which sets it, errs on
+the safe side. The item stands in ``signoff/pending`` as model_check.
 
 The stripe-group rule
 ---------------------
@@ -150,7 +394,42 @@ switches (whose stripes the extraction merges into one device each) and the firs
 NMOS of the driver. ``make stripes`` runs the model bench at the four corners with each LO
 driver device written as one instance of the same size and length.
 
-.. include:: model_stripes.rst
+The two sides of the rule, HR3 of the worst output at the 1st percentile at 1.5 GHz, from
+the model bench runs named above and from ``make stripes`` on the same working tree (model,
+on the extracted core and the schematic driver):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - hr3_model, stripe groups
+     - hr3_model, one instance each
+     - Turn-off / turn-on sigma, stripe groups
+     - Turn-off / turn-on sigma, one instance each
+   * - tt
+     - 48.1 dB
+     - 41.8 dB
+     - 0.26 / 0.30 ps
+     - 0.54 / 0.79 ps
+   * - ss_cold
+     - 47.3 dB
+     - 42.9 dB
+     - 0.26 / 0.36 ps
+     - 0.47 / 0.95 ps
+   * - ss_hot
+     - 47.1 dB
+     - 41.7 dB
+     - 0.28 / 0.37 ps
+     - 0.55 / 0.99 ps
+   * - ff_cold
+     - 49.5 dB
+     - 43.2 dB
+     - 0.22 / 0.23 ps
+     - 0.45 / 0.61 ps
+
+Both sides meet the row. Written as one instance, the first-stage PMOS draws one 2 nm
+offset for 208 um of width, which is the pessimistic side; the stripe groups assume that
+groups 26 um apart draw their lengths apart, which the kit does not say.
 
 Tests
 -----

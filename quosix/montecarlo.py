@@ -71,8 +71,8 @@ def summary(transistors, modelled):
                "model_median": float(np.median(modelled)),
                "model_quartile": float(np.percentile(modelled, 25)),
                "model_p10": float(np.percentile(modelled, 10))}
-    figures["median_inside"] = low <= figures["model_median"] <= high
-    figures["quartile_ok"] = figures["model_quartile"] <= figures["transistor_quartile"] + QUARTILE_MARGIN_DB
+    figures["median_inside"] = bool(low <= figures["model_median"] <= high)
+    figures["quartile_ok"] = bool(figures["model_quartile"] <= figures["transistor_quartile"] + QUARTILE_MARGIN_DB)
     return figures
 
 

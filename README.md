@@ -110,8 +110,10 @@ make extract  # the core extracted by Magic (C only), its stripes merged for the
 make routes   # the route resistance of every mixer path, from the drawn geometry
 make corners  # every block's shortest bench at the crossed corners (benches/crossed.toml), outside CI
 make cputime  # CPU seconds per whole-receiver transient; BEFORE=DIR runs an older tree beside it (see below)
-make datasheet   # the datasheet's plots and row tables in doc/, from the runs that make test left
-make modelcheck  # the model against the transistors with one LO edge moved alone (doc/model.rst)
+make datasheet   # the datasheet's plots and tables in doc/, from the runs of make test and make stripes
+make modelcheck  # the model against the transistors with one LO pulse edge moved (doc/model.rst)
+make montecarlo  # the model's population against 20 transistor receivers at two points (doc/model.rst)
+make stripes     # the model bench with every LO driver device as one instance (doc/model.rst)
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. The project needs the
@@ -199,9 +201,9 @@ reltol 1e-3. `benches/receiver.toml` describes the cells and benches once for
 | nf | noise figure estimate from .noise with a static LO, folded with the effective LO's Fourier coefficients (`quosix/nf.py`) |
 | lodrv | 50 LO driver copies with their own mismatch draws, each on four switches and the core's LO line, at 1.5 GHz: every switch timed by its own drain current at the corner's threshold (channel at 0.25 V), turn-off and turn-on sigma per mixer path, gap to the next phase (mean, mean less four sigma), edges, gate amplitude, time above the gate voltage at which the nominal switch reaches its threshold; a switch that never crosses its threshold stops the deck |
 | phases | the receiver with each LO phase held high in turn, AC at 1 GHz: the signal at each BB1 input against the plan's phase map, as the worst departure in units of one path |
-| model | the receiver model (`quosix/model.py`, `doc/model.rst`) on block Monte Carlo decks at the corner, with the kit's mismatch sections: the LO driver bench's 50 drivers (each switch's turn-on and turn-off), 20 extracted cores with their BB1 stages (every mixer path's current per RF volt at fLO and 3fLO, one phase held high at a time), 20 BB1 and SUM copies; 1,000 drawn receivers, HR3 of the worst output at the 1st percentile at nine LO frequencies from 0.5 to 1.5 GHz |
+| model | the receiver model (`quosix/model.py`, `doc/model.rst`) on block Monte Carlo decks at the corner, with the kit's mismatch sections: the LO driver bench's 50 drivers (each switch's turn-on and turn-off), 20 extracted cores with their BB1 stages (every mixer path's current per RF volt at fLO and 3fLO, one phase held high at a time, and the LNA loop impedance at both), one core with nominal devices, 20 BB1 and SUM copies, and the per-path deck (the core with its six drivers and an ammeter on every switch, at 1.5 GHz: the window share, turn-on weight and own gain, and how a path's own error splits with the next path); 1,000 drawn receivers, HR3 of the worst output at the 1st percentile at nine LO frequencies from 0.5 to 1.5 GHz, and the error budget |
 | agreement | at the row's fLO, one whole-receiver transient as in receive (tone at fLO+10 MHz) against the model on nominal blocks of the same corner: the largest gain difference of the three outputs |
-| edges | (no row, `make modelcheck`) the receiver with the lo2p pulse's turn-on or turn-off moved alone, two transients with gear integration, against the model fed the same edges |
+| edges | (no row, `make modelcheck`) the receiver with the lo2p pulse's start or end moved 5 ps, two transients with gear integration, against the model fed the switch instants of the same run: the residue that the moved edge adds to each BB1 stage and each output |
 | core | (`signoff/core.toml`) the extracted core alone with lo1p held high, loaded by the three BB1 stages and fed by the bias block: current into BB1 A per volt across the RF pins at 1 GHz |
 
 The noise of a clocked circuit cannot be simulated in ngspice, whose devices are silent in
