@@ -29,7 +29,7 @@ root.
        0.24 to 0.26 ps.
      - Row lodrv_turnoff (50 driver copies, two seeds), rows hr3 (two samples at every
        corner) and hr3_model (the model's 1st percentile of 1,000 drawn receivers at every
-       corner, 45.1 to 48.5 dB, worst at 1.5 GHz)
+       corner, 47.1 to 49.5 dB, worst at 1.5 GHz)
    * - 2
      - The stability deck at DC sees the LO idle. With the LO running, each LNA output is
        switched into a BB1 input, which moves the LNA CMFB pole, and the Ca/Cb loop is worst
@@ -44,9 +44,9 @@ root.
        because the LNA current waits on its node through the gap between phases and goes to
        the next path.
      - hr3_model and agreement unreliable
-     - The model's conduction windows follow the charge on the LNA node (see case 9 for the
-       edge that bounds them), and its gain takes the BB1 input impedance that the switches
-       move up to fLO (``doc/model.rst``).
+     - The model's conduction windows follow the charge on the LNA node, with the share of
+       the gap measured at every corner (cases 9 and 19), and its stage currents take the
+       BB1 input impedance that the switches move up to fLO and 3 fLO (``doc/model.rst``).
      - Rows hr3_model and agreement (figures in the README, Results), ``make modelcheck``
    * - 4
      - With the RF pins at 0.15 V, the DC return allowed by the LNA current was 40 ohm per
@@ -91,9 +91,10 @@ root.
        turn-on and 1 ps of turn-off sigma at 1.5 GHz. A check with one whole phase delayed
        moves both edges and cannot show the difference.
      - hr3_model could pass a failing design
-     - Rule for the model: each window runs from the previous path's turn-off to its own
-       turn-off wherever a gap exists, and the model is checked against transistors with
-       each edge moved alone, at ss_cold and 1.5 GHz (``doc/model.rst``).
+     - Rule for the model: each window ends at its path's own turn-off wherever a gap
+       exists, and takes a measured share of the gap before it (case 19). The model is
+       checked against transistors with the pulse's end or start moved, at ss_cold and
+       1.5 GHz (``doc/model.rst``).
      - ``make modelcheck`` (the ``edges`` bench), results in ``doc/model.rst``
    * - 10
      - The BB1 and SUM inputs take their common mode from their own outputs. If vdd comes
@@ -124,11 +125,12 @@ root.
        of the time.
      - 49.9 dB read as margin
      - The README quotes the figures of row hr3 as samples. The population is judged by row
-       hr3_model: with the driver's 0.26 ps turn-off sigma the 1st percentile is 45.4 dB at
-       ss_cold and 1.5 GHz, while the median there is 52.9 dB.
+       hr3_model: with the driver's 0.26 ps turn-off sigma the 1st percentile is 47.3 dB at
+       ss_cold and 1.5 GHz, while the median there is 55.5 dB (``doc/model.rst``).
      - Row hr3_model, and the fault ``tests/faults/lodrv_one_instance.patch`` (the driver's
-       first-stage PMOS as one instance with m, turn-off sigma 0.63 ps at tt), which the row
-       catches
+       first-stage PMOS as one instance with m, turn-off sigma about 0.6 ps), which row
+       lodrv_turnoff catches. Row hr3_model falls to about 40.3 dB with it and no longer
+       under its limit, a listed miss in ``signoff/pending``
    * - 13
      - At 3fLO the LNA output node splits the current against each switch path, so a route
        3 ohm longer to one mixer is a 3 to 4% error of that path's third harmonic, which no

@@ -316,7 +316,25 @@ turn-on moved alone the transistors read 51.0 dB where the model sees no effect.
 cases the transistors keep out3, so their error sits in stage A, which neither window rule
 predicts. A first pair of runs with the receive bench's trapezoidal integration read 38.97
 and 51.1 dB; the gear runs replaced them, since that integration has a floor near 53 dB.
-Not fixed: the cause is not found; it stands in the pending list (``doc/model.rst``).
+That check fed the model the pulse's shift, where a moved pulse moves both switch instants of
+its phase, and compared the summing outputs, which cannot place an error of the pattern
+(1, -1, 1) over the stages. The edges bench now reads the switch instants in its own run and
+compares the residue that the moved edge adds to every stage and output. It still misses
+(``doc/model.rst``, Checks against the transistors), and stands in the pending list.
+
+Model population against the receiver's own Monte Carlo
+-------------------------------------------------------
+Held against Monte Carlo runs of the whole transistor receiver, the first model's median HR3
+sat about 7 dB under the transistors' at ss_cold and 1.5 GHz and 1.8 dB under at tt and
+1 GHz, and its first stage 2 to 5 dB under. Fed one term at a time, the model showed three
+causes on the pessimistic side: path errors kept whole by their own path (entry above), the
+third-harmonic residues left unloaded by the BB1 input (entry above), and nominal
+admittances taken from the mean of 20 mismatched cores, which put the nominal receiver at
+67 to 77 dB. The window share alone moves the other way.
+Fix: the three terms and the measured window rule (``doc/model.rst``). With 20 fixed-seed
+transistor samples at each point (``make montecarlo``) the model now holds at tt, and at
+ss_cold its median lies 1.8 dB under the transistors' interval, still on the safe side;
+that gap stands in the pending list.
 
 Model path errors taken from a static LO
 ----------------------------------------
@@ -325,12 +343,12 @@ LNA current against the LNA node) from the static core bench, as a loss of that 
 In the switching receiver a path with more on-resistance leaves more charge on the LNA node
 at its turn-off, and the next path takes it. With the two switches of LNA 1's path on lo2p
 made 2% narrower (ss_cold, 1.5 GHz, the per-path deck with ideal BB1 grounds, run by hand on
-the working tree of this change), the static bench reads a 1.25% error of that path at
+the working tree before commit d45ea77), the static bench reads a 1.25% error of that path at
 3 fLO, while in the switching receiver the path keeps 0.55 of it (0.54 - 0.10j) and the next
-path takes 0.35 of it with the opposite sign (-0.33 + 0.11j). The model's paths' term alone
-read a median HR3 of 56.3 dB at ss_cold and 1.5 GHz, under the transistors' whole median.
+path takes 0.35 of it with the opposite sign (-0.33 + 0.11j). Kept whole, the paths' term
+alone put the model's median HR3 at ss_cold and 1.5 GHz under the transistors' whole median.
 Fix: the per-path deck measures that split at every corner, and the model passes the part
-to the next path (``doc/model.rst``). The paths' term alone then reads 61.6 dB there.
+to the next path (``doc/model.rst``, Path errors in the switching receiver).
 
 The BB1 input loading on the fundamental alone
 ----------------------------------------------
@@ -343,9 +361,7 @@ Fix: the stage currents of both tones go through one matrix, (1 + z_in B)^-1, wi
 the windows at fLO and 3 fLO and each LNA's loop impedance at both (``doc/model.rst``). With
 ideal windows the signal meets (6 / pi^2) z_in in series with its loop. At 3 fLO the loading
 acts on the pattern (1, -1, 1) over the stages, which the summing stages cancel, so it moves
-the first stage alone: on the blocks of one model run at tt (working tree of this change),
-the model's median first-stage HR3 at 1 GHz reads 38.5 dB with it and 37.2 dB without it,
-and the median HR3 of the outputs 58.75 and 58.76 dB.
+the first stage alone (``doc/model.rst``, The BB1 input seen from the LNAs).
 
 Whole run over its bound of 60 minutes
 --------------------------------------

@@ -12,7 +12,8 @@ error budget of the main figure.
 Effective LO of a path
 ----------------------
 Each LNA output feeds one mixer path on each of the six phases. A path conducts from its
-switches' turn-on to their turn-off, and takes all of that interval. Between two paths on one
+switches' turn-on to their turn-off, and takes that interval (a fraction g of a moved
+turn-off, measured at 0.98 to 1.07). Between two paths on one
 LNA node the switches leave a gap (23 ps at ss_cold and 1.5 GHz, 6 ps at tt), in which the
 LNA charge waits on the node. When the next path closes, it takes a share s of that charge
 and the rest is lost. A later turn-off of path k therefore costs path k+1 the share s of
@@ -47,7 +48,7 @@ instance draws its own mismatch.
   3 fLO, for the impedance around each LNA's output loop.
 - One core with nominal devices, on the plain header, for the nominal admittances. The mean
   of 20 mismatched copies keeps their sampling error as a fixed error of every path, which
-  put the nominal receiver at 67 to 77 dB of HR3 in the first model, against 111 to 115 dB
+  put the nominal receiver at 67 to 77 dB of HR3 in the first model, against 111 to 117 dB
   now and 113.7 dB for the nominal transistor receiver at tt.
 - BB1 and SUM, 20 copies in batches of five: BB1's transimpedance and input impedance at
   10 MHz with a test current, loaded by two summing inputs, and SUM's weights of each input
@@ -77,9 +78,9 @@ turn-off are read in the same run, from its gate crossing the corner's own thres
 nominal switch's threshold plus the channel's 0.25 V). The deck runs four times:
 
 - as drawn;
-- with the lo2p pulse ending 5 ps later, which moves its switches' turn-off by 5.2 to 6.0 ps;
+- with the lo2p pulse ending 5 ps later, which moves its switches' turn-off by 5.1 to 6.0 ps;
 - with the lo2p pulse starting 5 ps later and ending as before, which moves the turn-on by
-  4.7 to 5.0 ps and the turn-off by -0.2 to -1.2 ps, because the gate then peaks lower.
+  4.7 to 5.0 ps and the turn-off by -0.1 to -1.2 ps, because the gate then peaks lower.
   A least-squares fit over all twelve paths of both moved runs gives the share s, the
   weight w and the own gain g, at fLO and at 3 fLO. At 3 fLO a window's two ends pull along
   nearly one direction, so only the two runs that move them apart can tell g from w;
@@ -90,7 +91,7 @@ The BB1 inputs of the deck are ideal grounds at 0.25 V. The deck's offsets are 0
 0.38 GHz, where BB1's input impedance is not the one at 10 MHz, and the model adds that
 impedance at the receiver's own offset itself (next section). The grounds, the window and the
 moved edges are modelling choices, each checked on an earlier form of the deck at ss_cold
-(run by hand on the working tree of this change), which delayed the whole lo2p pulse and
+(run by hand on the working tree before commit d45ea77), which delayed the whole lo2p pulse and
 held g at 1. With the three BB1 stages in place of the grounds it read s = 0.76 and w = 0.23
 at fLO and s = 0.856 and w = 0.18 at 3 fLO, against 0.72, 0.26, 0.856 and 0.19 with the
 grounds. A 16-period window (offsets of fLO/16 and fLO/8) read 0.77, 0.26, 0.84 and 0.19.
@@ -105,8 +106,9 @@ fraction of the change). The run with the start moved shows most of it: there th
 path's third-harmonic conversion turns by about 1.5 ps worth at right angles to any edge
 move, which no window rule holds.
 
-The deck's figures at each corner (model bench runs of ``signoff sim signoff/quosix.toml
-model --corner CORNER`` on the working tree of this change, which ``make test`` repeats):
+The deck's figures at each corner come from model bench runs of ``signoff sim
+signoff/quosix.toml model --corner CORNER`` on commit fd0765e, whose model bc5c8c7 keeps,
+and ``make test`` in a clean clone of bc5c8c7 read the same hr3_model at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -156,8 +158,8 @@ the windows at fLO and 3 fLO and each LNA's loop impedance at both (module docst
 ideal windows the signal meets (6 / pi^2) z_in in series with its loop, about 0.85 dB of
 gain at tt and 1 GHz. At 3 fLO the loading acts on the pattern (1, -1, 1) over the three
 stages, which the summing stages cancel, so it shows in the first stage alone. On the blocks
-of the tt run it raises the median first-stage HR3 at 1 GHz from 37.2 to 38.5 dB, and at
-ss_cold and 1.5 GHz from 37.1 to 38.9 dB. The first model loaded the fundamental alone,
+of the tt run it raises the median first-stage HR3 at 1 GHz from 37.2 to 38.6 dB, and at
+ss_cold and 1.5 GHz from 37.4 to 39.3 dB. The first model loaded the fundamental alone,
 with one impedance per LNA found for equal LNA currents (``doc/failures.rst``).
 
 Path errors in the switching receiver
@@ -165,9 +167,10 @@ Path errors in the switching receiver
 The static core bench sees a path's own error (mostly its switches' on-resistance, divided
 against the LNA node) as a loss of that path alone. In the switching receiver a path with
 more on-resistance leaves more charge on the node at its turn-off, and the next path takes
-it. The per-path deck's third run reads the split against the static error of the same
+it. The per-path deck's run with the narrowed switches reads the split against the static
+error of the same
 change: at ss_cold and 1.5 GHz the path keeps 0.55 of its static error at 3 fLO and the next
-path takes 0.35 of it with the opposite sign; at tt 0.67 and 0.49. The model passes that part
+path takes 0.35 of it with the opposite sign (0.67 and 0.49 at tt). The model passes that part
 to the next path of the same LNA. The LNA's own error scales its current in every window
 alike, so it is not split.
 
@@ -177,9 +180,10 @@ Row hr3_model before and after this model, HR3 of the worst output at the 1st pe
 1,000 drawn receivers, at the worst LO frequency, which is 1.5 GHz at every corner. "Before"
 is the first model (handover rule, static path errors, the fundamental alone loaded by the
 BB1 input, nominal admittances from the mean of the copies), from ``make test`` in a clean
-clone of commit f30067e. "After" is this model, from the model bench runs named above. The
+clone of commit f30067e. "After" is this model, from ``make test`` in a clean clone of
+commit bc5c8c7 and the model bench runs named above. The
 95% bounds of the 1st percentile come from the binomial law of the number of samples under
-it; they hold the population's sampling only, not that of the sigmas, which come from 50
+it. They hold the population's sampling only, not that of the sigmas, which come from 50
 drivers and 20 cores (about 10% and 16% of a sigma, one standard error).
 
 .. list-table::
@@ -237,7 +241,7 @@ corner (QUOSIX datasheet, section Error budget of hr3_model). At 1.5 GHz the tur
 alone reads 49.0 to 50.0 dB, the paths' own errors alone 51.1 dB at ss_cold, 52.5 dB at
 ss_hot, 56.4 dB at tt and 61.5 dB at ff_cold, the turn-on timing alone 60 to 70 dB, and
 each of the LNA pair, BB1 and SUM alone 88 dB or more. The timing sets the figure at every
-corner; at the slow corners the paths come close.
+corner, and at the slow corners the paths come close.
 
 The receiver's own Monte Carlo
 ------------------------------
@@ -250,10 +254,11 @@ median must lie in the transistors' interval and its lower quartile no more than
 theirs. Twenty samples say nothing of the 1st percentile itself, but a model whose bulk is
 right in both directions is the one whose tail the row may trust.
 
-The receive runs were started by hand with the target's commands before the target was
-written (about two hours on 8 cores, beside other runs), the model runs are those of the
-table above, and the target's last step (``python3 -m quosix.montecarlo build/montecarlo``)
-read them. HR3 of the worst output, dB:
+The receive runs were started by hand with the target's commands on commit 61fd5b8, whose
+receiver and receive bench are unchanged since, before the target was written (about two
+hours on 8 cores, beside other runs). The model runs are those of the tables above, and the
+target's last step (``python3 -m quosix.montecarlo build/montecarlo``) read them all. HR3 of
+the worst output, dB:
 
 .. list-table::
    :header-rows: 1
@@ -288,10 +293,11 @@ The model holds at tt. At ss_cold and 1.5 GHz its median lies 1.8 dB under the t
 interval, on the pessimistic side, and its quartile 4.4 dB under theirs. The gap stands in
 ``signoff/pending`` as model_population.
 
-Terms fed one at a time. The first model was held against another draw of transistor
-samples in the design review (a median of 59.6 dB at tt, of 59.9 dB at ss_cold and 1.5 GHz,
-where the model read 57.8 and 52.8 dB). Each candidate below was taken out of the model as
-it now stands, one at a time, on the blocks of the model runs above; the medians of HR3 of
+The first model met another draw of transistor samples in the design review (case 33: a
+median of 59.6 dB at tt and of 59.9 dB at ss_cold and 1.5 GHz, where the model read 57.8 and
+52.8 dB). To find which of the model's terms made the difference, each candidate below was
+taken out of the model as it now stands, one at a time, on the blocks of the model runs
+above. The medians of HR3 of
 the worst output, dB, at tt and 1 GHz and at ss_cold and 1.5 GHz:
 
 .. list-table::
@@ -349,8 +355,8 @@ model takes those instants with nominal blocks of the same corner. The runs as d
 a first-stage residue of their own (41.4 dB in every stage on the transistors, 46.8 dB in
 the model, a pattern (1, -1, 1) that the summing stages cancel), so the check compares the
 residue that each moved edge adds to that of the run as drawn, in every stage and output.
-The figures below come from one ``make modelcheck`` on the working tree of this change; dB
-under the fundamental, and the model less the transistors:
+The figures below come from one ``make modelcheck`` on commit fd0765e, in
+dB under the fundamental, with the model given as its difference from the transistors:
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +401,7 @@ NMOS of the driver. ``make stripes`` runs the model bench at the four corners wi
 driver device written as one instance of the same size and length.
 
 The two sides of the rule, HR3 of the worst output at the 1st percentile at 1.5 GHz, from
-the model bench runs named above and from ``make stripes`` on the same working tree (model,
+the model bench runs named above and from ``make stripes`` on the same commit (model,
 on the extracted core and the schematic driver):
 
 .. list-table::

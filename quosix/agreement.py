@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from quosix import bench, blocks, measure, model
+from quosix import bench, measure, model
 from quosix.bench import BenchError
 from quosix.measure import MeasureError
 from quosix.model import ModelError

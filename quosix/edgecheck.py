@@ -20,7 +20,7 @@ import sys
 import numpy as np
 
 from quosix import bench, measure, model, paths
-from quosix.agreement import output_tones, transistor_deck
+from quosix.agreement import transistor_deck
 from quosix.bench import BenchError
 from quosix.measure import MeasureError
 from quosix.model import ModelError

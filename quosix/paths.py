@@ -28,7 +28,7 @@ from scipy.optimize import least_squares
 from quosix import bench, blocks, measure, netlist
 from quosix.bench import BenchError
 from quosix.measure import MeasureError
-from quosix.model import PATH_MAP, PHASES as PHASE_COUNT, STAGE_INDEX
+from quosix.model import PATH_MAP, PHASES as PHASE_COUNT
 
 PHASES = ("g1p", "g2p", "g3p", "g1n", "g2n", "g3n")   # LO gate nets in time order
 LO_SOURCES = ("vlo1p", "vlo2p", "vlo3p", "vlo1n", "vlo2n", "vlo3n")
@@ -52,9 +52,9 @@ NARROW = 0.98              # about 2% more on-resistance, near one sigma of a sw
 def offsets(flo, periods=None):
     """Offsets of the tones at fLO and 3 fLO, one and two periods in the measured LO periods.
 
-    Every product of the tone at fLO with an LO harmonic lies an odd number of these steps
-    from a multiple of fLO, and every product of the tone at 3 fLO two of them, so each
-    path's conversion at either harmonic has a bin of its own.
+    Every product of the tone at fLO with an LO harmonic lies one of these steps from a
+    multiple of fLO, and every product of the tone at 3 fLO two of them, so each path's
+    conversion at either harmonic has a bin of its own.
     """
     periods = periods or MEASURE_PERIODS
     return {1: flo / periods, 3: 2 * flo / periods}

@@ -23,11 +23,11 @@ gain mismatch leaves of the third harmonic in the first stage. The ADC is off-ch
 ## Results
 
 Every figure below comes from one `make test` (`.ci/run` in a fresh clone of commit
-f30067e, with `HOME` empty), which runs `signoff run` on `signoff/core.toml` and on
-`signoff/quosix.toml`; both ended SIGNOFF PASS. The hr3_model, nf, stability, start-up, LO
-driver and phase-map rows read as in the earlier runs of 5d0bd69 to b7bac88; the receive,
-blocker, agreement and s11 rows come from the shorter, damped transients with the fitted
-tone (see CPU time). The datasheet
+bc5c8c7, with `HOME` empty), which runs `signoff run` on `signoff/core.toml` and on
+`signoff/quosix.toml`. The core ended SIGNOFF PASS, and the receiver SIGNOFF OPEN with every
+row met and one planted fault's entry open, as listed in `signoff/pending` (see below).
+Every row but hr3_model and agreement reads as in the runs of f30067e and 7df715f, since
+only the model changed. The datasheet
 (`doc/datasheet.rst`) gives every row with its source and the command that repeats it, and
 the main curves. The receiver's rows simulate the drawn core as extracted (C only,
 `make extract`) and the other blocks as schematic with estimated wire loads, at the four
@@ -41,12 +41,12 @@ Rows at fLO = 1 GHz unless stated.
 | function_tt: HR3, nominal devices | at least 40 dB | 113.7 dB | tt | extracted core |
 | function: HR3, nominal devices | at least 40 dB | 113.4 dB | ss_hot (113.7 to 118.6 dB elsewhere) | extracted core |
 | hr3: HR3, two fixed-seed mismatch samples | at least 40 dB | 57.2 dB | ss_hot, sample 2 (57.5 to 66.2 dB elsewhere) | extracted core |
-| hr3_model: HR3 at the 1st percentile of 1,000 drawn receivers, 0.5 to 1.5 GHz | at least 40 dB | 45.1 dB (95% bounds 44.4 to 45.8) | ss_hot, 1.5 GHz (45.4 to 48.5 dB elsewhere) | model on block Monte Carlo runs (extracted core) |
+| hr3_model: HR3 at the 1st percentile of 1,000 drawn receivers, 0.5 to 1.5 GHz | at least 40 dB | 47.1 dB (95% bounds 46.0 to 47.6) | ss_hot, 1.5 GHz (47.3 to 49.5 dB elsewhere) | model on block Monte Carlo runs (extracted core) |
 | gain: conversion gain, RF pins to summing outputs | at least 25 dB | 27.4 dB | ss_hot | extracted core |
 | nf: DSB noise figure at 4 MHz | at most 9 dB | 5.73 dB | ss_hot | estimate from .noise, extracted core |
 | blocker: desensitisation | at most 1 dB | 0.02 dB | ss_cold | extracted core |
 | power, with the LO drivers | at most 44 mW | 35.6 mW | tt | extracted core |
-| agreement: model gain against the transistor receiver, 0.5, 1 and 1.5 GHz | at most 1 dB | 0.67 dB | tt, 1.5 GHz (0.17 and 0.47 dB) | model and extracted core |
+| agreement: model gain against the transistor receiver, 0.5, 1 and 1.5 GHz | at most 1 dB | 0.56 dB | tt, 1.5 GHz (0.16 and 0.42 dB) | model and extracted core |
 | s11 (stretch), 0.5, 1 and 1.5 GHz | at most -10 dB | -8.2 dB, missed | ss_hot, 1.5 GHz | extracted core |
 | nf_typ (stretch) | at most 7 dB | 5.62 dB | tt | estimate from .noise, extracted core |
 | pm_bb1_dm | at least 45 deg | 79.8 deg | ff_cold | extracted core |
@@ -64,12 +64,17 @@ Rows at fLO = 1 GHz unless stated.
 | gm_a (`signoff/core.toml`): core into BB1 A, lo1p high | at least 10.1 mS | 16.9 mS | ss_hot | extracted core |
 
 The two samples of row hr3 at each corner are samples, not a margin: they land near the
-middle of the mismatch population (the model's median at 1 GHz is 55 to 63 dB), and row
-hr3_model judges the population. Its worst figure is at 1.5 GHz at every corner, set by the
-LO drivers' turn-off skew (0.22 to 0.28 ps); the model's first-stage HR3 at the 1st
-percentile is 24 to 27 dB, from an LNA-pair gain mismatch of 2.9 to 4.0% at 3fLO, which the
-summing stage cancels. The model is 2.4 dB pessimistic against the transistors with one
-turn-off moved by 5 ps, and misses a smaller turn-on effect (`doc/model.rst`, pending).
+middle of the mismatch population, and row hr3_model judges the population. Its worst
+figure is at 1.5 GHz at every corner, set by the LO drivers' turn-off timing (0.22 to
+0.28 ps per path). The LNA pair's gain mismatch of 2.9 to 4.0% at 3fLO leaves the first
+stage at 25 to 29 dB at the 1st percentile, and the summing stage cancels it. Against 20
+transistor receivers of its own (`make montecarlo`), the model's median lies inside the
+transistors' interval at tt and 1 GHz (59.4 dB against 59.9 dB) and 1.8 dB under it, on the
+safe side, at ss_cold and 1.5 GHz (55.5 dB against 57.7 dB). With one LO pulse edge moved
+it misses the 1 dB asked (`make modelcheck`). Both stand in `signoff/pending`, and
+`doc/model.rst` gives the model, its error budget, both checks and the figure under the
+other side of the stripe-group rule (41.7 to 43.2 dB with every driver device as one
+instance).
 The nominal HR3 reads 113 to 119 dB at every corner. At that level it shows the
 integration rather than the circuit (gear reads it lower at tt), but it is clear of the
 rows by far, and the mismatch samples read within 0.1 dB of gear. CPU time below gives the
@@ -78,19 +83,23 @@ gear figures and those of the commit before.
 Other figures of the same runs: gain 29.7 dB at tt (27.4 to 31.6 dB over the corners),
 first-stage HR3 (at the BB1 outputs) 33 to 46 dB, output phase error at most 0.68 degrees,
 supply power 43.6 mW at ff_cold (44.1 mW in one mismatch sample there; the power row is at
-tt), s11 of -13.6, -11.2 and -9.1 dB at 0.5, 1 and 1.5 GHz at tt, and the noise factor at tt split as source 1.03, LNA common-source inverters 1.65,
-common-gate devices 0.27, DC returns 0.16, switches 0.08 and baseband stages 0.43. The core
+tt), s11 of -13.6, -11.2 and -9.1 dB at 0.5, 1 and 1.5 GHz at tt, and the noise factor at
+tt split as source 1.03, LNA common-source inverters 1.65, common-gate devices 0.27, DC
+returns 0.16, switches 0.08 and baseband stages 0.43. The core
 alone (`signoff/core.toml`) passes DRC and LVS and reads gm_a of 16.9 to 24.0 mS.
 
-Three planted faults are caught in the same run. `tests/faults/mixer_wrong_phase.patch` moves
-mixer mx_b1 onto the third LO phase pair in the schematic and the drawn core alike, and row
-phase_map fails with it. `tests/faults/lodrv_one_instance.patch` writes the LO driver's
-first-stage PMOS as one instance with m=8 at L = 0.13 um, so its eight stripe groups share
-one length draw: the turn-off sigma grows to 0.54 to 0.63 ps, and row hr3_model falls to
-39.2 dB at tt and 38.9 dB at ss_hot (40.3 and 40.7 dB at ss_cold and ff_cold).
-`tests/faults/core_wrong_phase_gate.patch` straps one switch gate of mixer b1 to the
-neighbouring phase's LO line in the layout alone, and LVS fails on the core. The open items
-are listed in `signoff/pending`, which `make test` prints.
+The same run plants three faults, one of them in two entries. The patch
+`tests/faults/mixer_wrong_phase.patch` moves mixer mx_b1 onto the third LO phase pair in the
+schematic and the drawn core alike, and row phase_map fails with it.
+`tests/faults/lodrv_one_instance.patch` writes the LO driver's first-stage PMOS as one
+instance with m=8 at L = 0.13 um, so its eight stripe groups share one length draw: the
+turn-off sigma grows to about 0.6 ps, and row lodrv_turnoff fails with it. Row hr3_model
+falls by 7 to 8 dB with it but stays over its limit (40.5 dB at tt and 40.3 dB at ss_hot
+with the model as fixed, where the first model read 39.2 and 38.9 dB), so that entry stands
+in `signoff/pending` as a listed miss. `tests/faults/core_wrong_phase_gate.patch` straps one
+switch gate of mixer b1 to the neighbouring phase's LO line in the layout alone, and LVS
+fails on the core. The open items are listed in `signoff/pending`, which `make test`
+prints.
 
 The LO drivers (row commands, `signoff sim signoff/quosix.toml lodrv --corner ss_cold
 --samples 2`, schematic drivers on the extracted LO line load) reach the full rail, stay
@@ -277,9 +286,16 @@ taken (`doc/failures.rst`).
 | b7bac88, stability and noise from nodesets, machine to itself | 49 min 10 s | 354 |
 | f30067e, damped 140 ns transients with the fitted tone, machine to itself | 35 min 37 s | 255 |
 | 7df715f, the same benches (tests and documents changed), machine to itself | 41 min 39 s | 297 |
+| bc5c8c7, the model with its per-path deck and the driver fault's second entry, machine to itself | 52 min 41 s | 324 |
 
-The runs of f30067e and 7df715f read every figure of both values.csv files the same, and
-are still over the aim of 30 minutes, which stands with the transients in
+The run of bc5c8c7 took 9% more CPU than that of 7df715f and 27% more than that of f30067e,
+which read the same benches in 255 CPU minutes. The per-path deck adds four transients of
+12 LO periods and two static runs to every model bench, which the driver fault reruns at
+every corner, the agreement bench runs three of those transients at each of its three
+points, and the fault's second entry reruns the driver bench at ss_cold. The wall time grew
+more than the CPU time, because the fault's model runs come last. The runs of f30067e and
+7df715f read every figure of both values.csv files the same, and are still over the aim of
+30 minutes, which stands with the transients in
 `signoff/pending`. The run of 3cddebc went over the bound: its last row, the stability
 bench at ff_cold, found each operating point by gmin stepping, and the stability and noise
 benches now start every analysis from the first operating point's node voltages
