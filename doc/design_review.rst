@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete failing cases through
 it, and again later on a second reading of the plan and the specification. The first whole
 receiver was then reviewed as netlists, with its LO driver bench rerun at ss_cold (cases 11
-to 16), the signed-off receiver once more (cases 19 to 24), its faster transients and the
-model against the receiver's own Monte Carlo (cases 25, 33 and 34). This table keeps each
-case that held, what was changed, and the run that now covers it. Cases 26 to 32 concern
-the bias and the variants, which are not built yet. Commands are run from the project
+to 16), the signed-off receiver once more (cases 19, 20 and 24), its faster transients and
+the model against the receiver's own Monte Carlo (cases 25, 33 and 34). This table keeps
+each case that held, what was changed, and the run that now covers it. Cases 21 to 23 and 26
+to 32 concern the bias and the variants, which are not built yet. Commands are run from the project
 root.
 
 .. list-table::
