@@ -184,13 +184,13 @@ def write_curves(path, flo, low, median, nominal_figures):
                              f"{np.min(nominal_figures['hr3'][f]):.3f}", f"{np.min(nominal_figures['gain'][f]):.4f}"])
 
 
-def budget(found, drawn, summary):
+def budget(found, seed, summary):
     """HR3 at the 1st percentile of the worst output with each error source alone, at the
-    frequency where the whole population is worst, with the same draws."""
+    frequency where the whole population is worst, with the same draws (the same seed)."""
     index = model.frequency_index(found, summary["hr3_p1_flo_ghz"] * 1e9)
     figures = {}
     for source in model.SOURCES:
-        alone = model.population(found, SAMPLES, drawn, sources=(source,))
+        alone = model.population(found, SAMPLES, seed, sources=(source,))
         figures[f"budget_{source}_db"] = float(np.percentile(model.worst_output(alone["hr3"][:, index]), 1))
     return figures
 

@@ -347,3 +347,17 @@ def test_share_and_turn_on_weight_move_the_windows():
     plain = model.windows(later_on, later_off, period, share=0.75, weight=0.25)
     referred = model.windows(later_on, later_off, period, share=0.75, weight=0.25, reference=(on, off))
     assert np.allclose(plain, referred, rtol=0, atol=1e-9)
+
+
+def test_budget_takes_each_source_alone_from_the_same_draws():
+    found = ideal_blocks(flo=(0.5e9, 1.5e9))
+    found.edge_cov = np.diag([(0.3e-12) ** 2] * 4)
+    found.path_sigma = np.full((2, 2, 2), 0.003)
+    drawn = model.population(found, modelbench.SAMPLES, 5)
+    summary, _, _ = model.percentile_figures(drawn, found.flo)
+    figures = modelbench.budget(found, 5, summary)
+    assert set(figures) == {f"budget_{source}_db" for source in model.SOURCES}
+    # each source alone rejects at least as well as all of them together
+    assert all(value >= summary["hr3_p1_db"] - 0.5 for value in figures.values())
+    # sources with no spread leave the ideal receiver's rejection
+    assert figures["budget_lna_db"] > 200 and figures["budget_bb1_db"] > 200
