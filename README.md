@@ -27,9 +27,8 @@ bc5c8c7, with `HOME` empty), which runs `signoff run` on `signoff/core.toml` and
 `signoff/quosix.toml`. The core ended SIGNOFF PASS, and the receiver SIGNOFF OPEN with every
 row met and one planted fault's entry open, as listed in `signoff/pending` (see below).
 Every row but hr3_model and agreement reads as in the runs of f30067e and 7df715f, since
-only the model changed. The datasheet
-(`doc/datasheet.rst`) gives every row with its source and the command that repeats it, and
-the main curves. The receiver's rows simulate the drawn core as extracted (C only,
+only the model changed. The datasheet (`doc/datasheet.rst`) gives every row with its source
+and the command that repeats it, and the main curves. The receiver's rows simulate the drawn core as extracted (C only,
 `make extract`) and the other blocks as schematic with estimated wire loads, at the four
 corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
 85 C) and ff_cold (1.32 V, -40 C), with wcs or bcs resistors and capacitors at the slow and
@@ -75,6 +74,7 @@ it misses the 1 dB asked (`make modelcheck`). Both stand in `signoff/pending`, a
 `doc/model.rst` gives the model, its error budget, both checks and the figure under the
 other side of the stripe-group rule (41.7 to 43.2 dB with every driver device as one
 instance).
+
 The nominal HR3 reads 113 to 119 dB at every corner. At that level it shows the
 integration rather than the circuit (gear reads it lower at tt), but it is clear of the
 rows by far, and the mismatch samples read within 0.1 dB of gear. CPU time below gives the
