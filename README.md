@@ -287,9 +287,11 @@ taken (`doc/failures.rst`).
 | f30067e, damped 140 ns transients with the fitted tone, machine to itself | 35 min 37 s | 255 |
 | 7df715f, the same benches (tests and documents changed), machine to itself | 41 min 39 s | 297 |
 | bc5c8c7, the model with its per-path deck and the driver fault's second entry, machine to itself | 52 min 41 s | 324 |
+| 5dce3ff, the same benches (a parameter renamed, a test added), machine to itself | 47 min 48 s | 308 |
 
-The run of bc5c8c7 took 9% more CPU than that of 7df715f and 27% more than that of f30067e,
-which read the same benches in 255 CPU minutes. The per-path deck adds four transients of
+The runs of bc5c8c7 and 5dce3ff read every figure of both values.csv files the same. They
+took 9% and 4% more CPU than the run of 7df715f, and 27% and 21% more than that of f30067e,
+which read the same benches as 7df715f in 255 CPU minutes. The per-path deck adds four transients of
 12 LO periods and two static runs to every model bench, which the driver fault reruns at
 every corner, the agreement bench runs three of those transients at each of its three
 points, and the fault's second entry reruns the driver bench at ss_cold. The wall time grew
