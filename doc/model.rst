@@ -290,8 +290,13 @@ the worst output, dB:
      - yes
 
 The model holds at tt. At ss_cold and 1.5 GHz its median lies 1.8 dB under the transistors'
-interval, on the pessimistic side, and its quartile 4.4 dB under theirs. The gap stands in
-``signoff/pending`` as model_population.
+interval, on the pessimistic side, and its quartile 4.4 dB under theirs. Three forms of the
+model were held against these samples there, with their medians: the window share from a
+whole delayed pulse with the BB1 input loading and nominal admittances from a nominal core
+(53.5 dB, on the working tree before commit d45ea77), then path errors split with the next
+path (55.4 dB, commit d45ea77), then the share, turn-on weight and own gain from the two
+single-edge runs (55.5 dB, commit fd0765e). The gap stands in ``signoff/pending`` as
+model_population.
 
 The first model met another draw of transistor samples in the design review (case 33: a
 median of 59.6 dB at tt and of 59.9 dB at ss_cold and 1.5 GHz, where the model read 57.8 and

@@ -94,7 +94,7 @@ schematic and the drawn core alike, and row phase_map fails with it.
 `tests/faults/lodrv_one_instance.patch` writes the LO driver's first-stage PMOS as one
 instance with m=8 at L = 0.13 um, so its eight stripe groups share one length draw: the
 turn-off sigma grows to about 0.6 ps, and row lodrv_turnoff fails with it. Row hr3_model
-falls by 7 to 8 dB with it but stays over its limit (40.5 dB at tt and 40.3 dB at ss_hot
+falls by 6 to 8 dB with it but stays over its limit (40.5 dB at tt and 40.3 dB at ss_hot
 with the model as fixed, where the first model read 39.2 and 38.9 dB), so that entry stands
 in `signoff/pending` as a listed miss. `tests/faults/core_wrong_phase_gate.patch` straps one
 switch gate of mixer b1 to the neighbouring phase's LO line in the layout alone, and LVS
