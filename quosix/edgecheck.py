@@ -54,16 +54,12 @@ def switch_instants(folder, flo):
     d_on = np.zeros(model.PHASES)
     d_off = np.zeros(model.PHASES)
     for k, gate in enumerate(GATES):
-        voltage = measure.column(data, gate, path)
-        rises = paths.crossings(time, voltage, level, True)
         source_start = start + k * period / model.PHASES
-        first = rises[(rises >= source_start) & (rises < source_start + period)]
-        falls = paths.crossings(time, voltage, level, False)
-        if first.size != 1 or not np.any(falls > first[0]):
-            raise BenchError(f"{path}: {gate} has no single pulse above {level:.3f} V in the last period")
+        on, off = paths.pulse_instants(time, measure.column(data, gate, path), level, source_start, period,
+                                       f"{path}: {gate}")
         rise_mid = source_start + EDGE / 2
-        d_on[k] = first[0] - rise_mid
-        d_off[k] = falls[falls > first[0]][0] - rise_mid - period / model.PHASES
+        d_on[k] = on - rise_mid
+        d_off[k] = off - rise_mid - period / model.PHASES
     return np.tile(d_on, (2, 1)), np.tile(d_off, (2, 1))
 
 

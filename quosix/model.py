@@ -11,7 +11,7 @@ pulse's edges. A path takes all of its own conduction interval [on, off] and a s
 gap before it, [off[l, k-1], on[l, k]]: the LNA charge that waits on the node in the gap goes
 partly to the next path and is partly lost. A moved turn-off costs the next path the share
 s of the move, and a moved turn-on costs its own path the weight w of the move, both measured
-by the model bench's per-path deck at the corner. With B[k] = k T/6 the LO boundary,
+by the model bench's per-path deck at the corner:
 
     start[l, k] = s off0[l, k-1] + (1 - s) on0[l, k] + s d_off[l, k-1] + w d_on[l, k]
                                                             if on[l, k] >= off[l, k-1]
@@ -133,19 +133,25 @@ def instants(d_on, d_off, period):
     return start + d_on, start + period / PHASES + d_off
 
 
+def previous_off(off, period):
+    """Each phase's previous turn-off (..., 2, 6), the last phase's one period back for the
+    first phase."""
+    earlier = np.roll(off, 1, axis=-1)
+    earlier[..., 0] -= period
+    return earlier
+
+
 def windows(on, off, period, share=1.0, weight=0.0, gain=1.0, reference=None):
     """Start and end (..., 2, 6) of each path's window on its LNA node, for the share s of
     the gap that the next path takes, the turn-on weight w and the own gain g (the module's
     docstring). reference: the nominal (on, off), from which the instants are moved; by
     default the instants themselves."""
     reference_on, reference_off = (on, off) if reference is None else reference
-    previous_off = np.roll(off, 1, axis=-1)
-    previous_off[..., 0] -= period
-    previous_reference = np.roll(reference_off, 1, axis=-1)
-    previous_reference[..., 0] -= period
-    in_gap = (share * previous_reference + (1 - share) * reference_on
-              + share * (previous_off - previous_reference) + weight * (on - reference_on))
-    start = np.where(on >= previous_off, in_gap, (on + previous_off) / 2)
+    earlier_off = previous_off(off, period)
+    earlier_reference = previous_off(reference_off, period)
+    in_gap = (share * earlier_reference + (1 - share) * reference_on
+              + share * (earlier_off - earlier_reference) + weight * (on - reference_on))
+    start = np.where(on >= earlier_off, in_gap, (on + earlier_off) / 2)
     next_start = np.roll(start, -1, axis=-1)
     next_start[..., -1] += period
     next_on = np.roll(on, -1, axis=-1)
@@ -295,9 +301,12 @@ def nominal_instants(blocks):
             np.asarray(blocks.d_off)[:, None] + np.zeros((2, PHASES)))
 
 
-def loop_at(blocks, f):
-    """The LNA loop impedances (2 harmonics, 2 LNAs) at the f-th LO frequency, or None."""
-    return None if blocks.z_loop is None else blocks.z_loop[..., f]
+def measured_terms(blocks, f):
+    """The window rule, the BB1 input loading and the path-error split that response takes
+    from the blocks, at the f-th LO frequency."""
+    return {"share": blocks.share, "weight": blocks.weight, "gain": blocks.gain, "transfer": blocks.transfer,
+            "z_in": blocks.z_in, "loop": None if blocks.z_loop is None else blocks.z_loop[..., f],
+            "nominal_instants": nominal_instants(blocks)}
 
 
 def frequency_index(blocks, flo):
@@ -344,10 +353,9 @@ def population(blocks, samples=1000, seed=1, sources=SOURCES):
     if unknown:
         raise ModelError(f"no error source {sorted(unknown)[0]!r}")
     drawn = draw(blocks, samples, seed)
-    on = "turn_on" in sources
-    off = "turn_off" in sources
-    d_on = drawn["d_on"] if on else np.broadcast_to(np.asarray(blocks.d_on)[:, None], drawn["d_on"].shape)
-    d_off = drawn["d_off"] if off else np.broadcast_to(np.asarray(blocks.d_off)[:, None], drawn["d_off"].shape)
+    typical_on, typical_off = nominal_instants(blocks)
+    d_on = drawn["d_on"] if "turn_on" in sources else np.broadcast_to(typical_on, drawn["d_on"].shape)
+    d_off = drawn["d_off"] if "turn_off" in sources else np.broadcast_to(typical_off, drawn["d_off"].shape)
     kept = {name: drawn[name] * (source in sources)
             for name, source in (("lna", "lna"), ("path", "paths"), ("z", "bb1"), ("weights", "sum"))}
     z = blocks.z * relative_error(kept["z"], blocks.z_sigma)
@@ -363,8 +371,7 @@ def population(blocks, samples=1000, seed=1, sources=SOURCES):
             path_error.append(relative_error(kept["path"], blocks.path_sigma[h, :, f],
                                              correlation(blocks.path_rho, h, f)) - 1)
         figures = response(flo, d_on, d_off, admittance[0], admittance[1], z, weights,
-                           blocks.share, blocks.weight, blocks.z_in, loop_at(blocks, f), path_error,
-                           blocks.transfer, blocks.gain, nominal_instants(blocks))
+                           path_error=path_error, **measured_terms(blocks, f))
         for name in result:
             result[name].append(figures[name])
     return {name: np.stack(values, axis=1) for name, values in result.items()}
@@ -379,13 +386,13 @@ def nominal(blocks, shift_on=0.0, shift_off=0.0, d_on=None, d_off=None):
     """
     z = np.full(3, blocks.z)
     weights = np.broadcast_to(blocks.weights, (3, 2))
-    d_on = (np.asarray(blocks.d_on)[:, None] + np.zeros((2, PHASES)) if d_on is None else d_on) + shift_on
-    d_off = (np.asarray(blocks.d_off)[:, None] + np.zeros((2, PHASES)) if d_off is None else d_off) + shift_off
+    typical_on, typical_off = nominal_instants(blocks)
+    d_on = (typical_on if d_on is None else d_on) + shift_on
+    d_off = (typical_off if d_off is None else d_off) + shift_off
     result = {"gain": [], "hr3": [], "hr3_stage1": [], "residue": [], "residue_stage1": []}
     for f, flo in enumerate(blocks.flo):
         figures = response(flo, d_on, d_off, blocks.y_fund[..., f], blocks.y_third[..., f], z, weights,
-                           blocks.share, blocks.weight, blocks.z_in, loop_at(blocks, f), gain=blocks.gain,
-                           nominal_instants=nominal_instants(blocks))
+                           **measured_terms(blocks, f))
         for name in result:
             result[name].append(figures[name])
     return {name: np.stack(values) for name, values in result.items()}

@@ -149,7 +149,8 @@ def measure_blocks(folder, header, cells, copies, drawn=True, shares=True, split
     fitted.copies = {"y_fund": y_fund, "y_third": y_third, "z": z, "weights": weights}
     rule = None
     if shares:
-        rule = paths.measure_shares(folder, header, cells, split=split)
+        nominal = paths.at_frequency((nominal_fund, nominal_third), paths.FLO) if split else None
+        rule = paths.measure_shares(folder, header, cells, nominal=nominal)
         fitted.share, fitted.weight, fitted.gain = (tuple(rule[h][name] for h in ("fund", "third"))
                                                     for name in ("share", "weight", "gain"))
         if split:

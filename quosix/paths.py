@@ -25,7 +25,7 @@ import re
 import numpy as np
 from scipy.optimize import least_squares
 
-from quosix import bench, blocks, measure, netlist
+from quosix import bench, blocks, measure, model, netlist
 from quosix.bench import BenchError
 from quosix.measure import MeasureError
 from quosix.model import PATH_MAP, PHASES as PHASE_COUNT
@@ -172,6 +172,17 @@ def crossings(time, value, level, rising):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def pulse_instants(time, voltage, level, source_start, period, name):
+    """The rising and the falling crossing of level by the gate pulse that its LO source
+    starts at source_start, the rise within one period of it."""
+    rises = crossings(time, voltage, level, True)
+    first = rises[(rises >= source_start) & (rises < source_start + period)]
+    falls = crossings(time, voltage, level, False)
+    if first.size != 1 or not np.any(falls > first[0]):
+        raise BenchError(f"{name}: no single pulse above {level:.3f} V within a period of {source_start:g} s")
+    return first[0], falls[falls > first[0]][0]
+
+
 def read_run(folder, found, flo, window_start=None):
     """Switch instants (6,) on and off, in the window's first LO period, and conversions
     (n: (2, 6) complex) of every path from one run's paths.txt."""
@@ -186,18 +197,9 @@ def read_run(folder, found, flo, window_start=None):
     on = np.zeros(PHASE_COUNT)
     off = np.zeros(PHASE_COUNT)
     for k, gate in enumerate(PHASES):
-        gate_voltage = measure.column(data, f"v({gate})", path)
-        # the pulse that the LO source starts in the window's first period, and its fall
-        rises = crossings(time, gate_voltage, level, True)
-        falls = crossings(time, gate_voltage, level, False)
-        source_start = start + k * period / PHASE_COUNT
-        first = rises[(rises >= source_start) & (rises < source_start + period)]
-        if first.size != 1:
-            raise BenchError(f"{path}: {gate} crosses {level:.3f} V rising {first.size} times in the first period")
-        later = falls[falls > first[0]]
-        if later.size == 0:
-            raise BenchError(f"{path}: {gate} does not fall after {first[0]:g} s")
-        on[k], off[k] = first[0], later[0]
+        # the pulse that the LO source starts in the window's first period
+        on[k], off[k] = pulse_instants(time, measure.column(data, f"v({gate})", path), level,
+                                       start + k * period / PHASE_COUNT, period, f"{path}: {gate}")
     rf = {}
     tone = offsets(flo)
     rf_voltage = measure.column(data, "v(rfp)", path) - measure.column(data, "v(rfn)", path)
@@ -220,8 +222,7 @@ def read_run(folder, found, flo, window_start=None):
 
 def window_coefficient(n, start, end, period):
     """conj(c_n) of the unit window [start, end]: the conversion of a path per unit admittance."""
-    omega = 2 * np.pi / period
-    return np.conj((np.exp(-1j * n * omega * start) - np.exp(-1j * n * omega * end)) / (2j * np.pi * n))
+    return np.conj(model.coefficient(n, start, end, period))
 
 
 def fit(drawn, moved, flo, n):
@@ -236,10 +237,7 @@ def fit(drawn, moved, flo, n):
     """
     period = 1 / flo
     on0, off0, conv0 = drawn[0], drawn[1], drawn[2][n]
-    # each path's instants are taken within the period of its own phase, the previous
-    # phase's turn-off one period back for the first phase
-    off0_prev = np.roll(off0, 1)
-    off0_prev[0] -= period
+    off0_prev = model.previous_off(off0, period)
     s0 = PRIOR_SHARE * off0_prev + (1 - PRIOR_SHARE) * on0
     admittance = conv0 / window_coefficient(n, s0, off0, period)
     change = np.concatenate([run[2][n] - conv0 for run in moved])
@@ -248,9 +246,7 @@ def fit(drawn, moved, flo, n):
         share, weight, own = parameters
         found = []
         for on1, off1, _ in moved:
-            off1_prev = np.roll(off1, 1)
-            off1_prev[0] -= period
-            start = s0 + share * (off1_prev - off0_prev) + weight * (on1 - on0)
+            start = s0 + share * (model.previous_off(off1, period) - off0_prev) + weight * (on1 - on0)
             end = off0 + own * (off1 - off0)
             found.append(admittance * window_coefficient(n, start, end, period) - conv0)
         return np.concatenate(found)
@@ -290,40 +286,51 @@ def narrowed(text, gate, lna, factor):
     return "\n".join(lines)
 
 
-def static_paths(folder, header, cells, flo):
-    """Path admittances (2 harmonics, 2 LNAs, 6 phases) at fLO from the core bench's deck."""
+def at_frequency(admittances, flo):
+    """Path admittances (2 harmonics, 2 LNAs, 6 phases) at fLO, from (fund, third), each
+    (2, 6, F) at the core bench's frequencies."""
     index = np.flatnonzero(np.isclose(blocks.FREQUENCIES, flo, rtol=1e-6))
     if index.size != 1:
         raise BenchError(f"fLO = {flo:g} Hz is not one of the core bench's frequencies")
+    return np.stack([harmonic[..., index[0]] for harmonic in admittances])
+
+
+def static_paths(folder, header, cells, flo):
+    """Path admittances (2 harmonics, 2 LNAs, 6 phases) at fLO from the core bench's deck."""
     os.makedirs(folder, exist_ok=True)
     bench.run_with_nodesets(folder, "core", blocks.core_netlist("QUOSIX model: static paths", header, cells, 1),
                              blocks.core_control(1, "core"))
     fund, third, _ = blocks.read_core(folder, 1, "core")
-    return np.stack([fund[0, :, :, index[0]], third[0, :, :, index[0]]])
+    return at_frequency((fund[0], third[0]), flo)
 
 
-def transfer(folder, header, text, found, flo, window_start, periods, drawn):
-    """How a path's own error splits in the switching receiver: the switches of one path
-    are made NARROW as wide, and the change of its own and of the next path's conversion is
-    taken against the change of its admittance that the static core bench reads."""
-    lna, k = PERTURBED
-    changed = narrowed(text, PHASES[k], lna, NARROW)
-    where = os.path.join(folder, "paths_narrow")
+def run_deck(folder, label, text, header, found, flo, moved=(0.0, 0.0), window_start=None, periods=None):
+    """Run the deck on the cells `text` in the sub-folder paths_LABEL, and read the run."""
+    where = os.path.join(folder, f"paths_{label}")
     os.makedirs(where, exist_ok=True)
     cells_path = os.path.join(where, "cells_ammeters.spice")
     with open(cells_path, "w") as handle:
-        handle.write(changed)
-    bench.run_ngspice(where, "paths", deck(header, cells_path, flo, periods=periods))
+        handle.write(text)
+    bench.run_ngspice(where, "paths", deck(header, cells_path, flo, moved, periods=periods))
     try:
-        run = read_run(where, found, flo, window_start)
+        return read_run(where, found, flo, window_start)
     except MeasureError as error:
         raise BenchError(str(error)) from None
-    static = {label: static_paths(os.path.join(folder, f"static_{label}"), header,
-                                  os.path.join(folder, f"paths_{label}", "cells_ammeters.spice"), flo)
-              for label in ("drawn", "narrow")}
+
+
+def transfer(folder, header, text, found, flo, window_start, periods, drawn, nominal):
+    """How a path's own error splits in the switching receiver: the switches of one path
+    are made NARROW as wide, and the change of its own and of the next path's conversion is
+    taken against the change of its admittance that the static core bench reads. nominal:
+    the core bench's nominal admittances at fLO (2 harmonics, 2 LNAs, 6 phases)."""
+    lna, k = PERTURBED
+    narrow = narrowed(text, PHASES[k], lna, NARROW)
+    run = run_deck(folder, "narrow", narrow, header, found, flo, window_start=window_start, periods=periods)
+    static = static_paths(os.path.join(folder, "static_narrow"), header,
+                          os.path.join(folder, "paths_narrow", "cells_ammeters.spice"), flo)
     figures = {}
     for h, n in enumerate((1, 3)):
-        step = static["narrow"][h, lna, k] / static["drawn"][h, lna, k] - 1
+        step = static[h, lna, k] / nominal[h, lna, k] - 1
         own = drawn[2][n][lna, k]
         if not abs(step) > 1e-4:
             raise BenchError(f"narrowing the path's switches moves its admittance by {abs(step):.2g} only")
@@ -332,30 +339,21 @@ def transfer(folder, header, text, found, flo, window_start, periods, drawn):
     return figures
 
 
-def measure_shares(folder, header, cells, flo=FLO, window_start=None, periods=None, split=True):
-    """Run the deck as drawn and moved in sub-folders and fit both harmonics; then, with
-    split set, the deck with one path's switches narrowed, for how a path's own error splits."""
+def measure_shares(folder, header, cells, flo=FLO, window_start=None, periods=None, nominal=None):
+    """Run the deck as drawn and moved in sub-folders and fit both harmonics; then, with the
+    core bench's nominal admittances at fLO given, the deck with one path's switches narrowed,
+    for how a path's own error splits."""
     with open(cells) as handle:
         text, found = ammeter_core(handle.read())
-    runs = {}
-    for label, moved in (("drawn", (0.0, 0.0)),) + tuple(MOVES.items()):
-        where = os.path.join(folder, f"paths_{label}")
-        os.makedirs(where, exist_ok=True)
-        cells_path = os.path.join(where, "cells_ammeters.spice")
-        with open(cells_path, "w") as handle:
-            handle.write(text)
-        bench.run_ngspice(where, "paths", deck(header, cells_path, flo, moved, periods=periods))
-        try:
-            runs[label] = read_run(where, found, flo, window_start)
-        except MeasureError as error:
-            raise BenchError(str(error)) from None
+    runs = {label: run_deck(folder, label, text, header, found, flo, moved, window_start, periods)
+            for label, moved in (("drawn", (0.0, 0.0)),) + tuple(MOVES.items())}
     moved = [runs[label] for label in MOVES]
     first = fit(runs["drawn"], moved, flo, 1)
     third = fit(runs["drawn"], moved, flo, 3)
     moves = {f"{label}_{edge}": runs[label][e][MOVED] - runs["drawn"][e][MOVED]
              for label in MOVES for e, edge in enumerate(("on", "off"))}
-    if split:
-        parts = transfer(folder, header, text, found, flo, window_start, periods, runs["drawn"])
+    if nominal is not None:
+        parts = transfer(folder, header, text, found, flo, window_start, periods, runs["drawn"], nominal)
         first["own"], first["next"] = parts[1]
         third["own"], third["next"] = parts[3]
     return {"fund": first, "third": third, "moves": moves, "runs": runs}

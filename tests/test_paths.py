@@ -103,3 +103,24 @@ def test_fit_reads_the_handover_rule():
     assert found["share"] == pytest.approx(1.0, abs=1e-6)
     assert found["weight"] == pytest.approx(0.0, abs=1e-6)
     assert found["gain"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_admittances_are_taken_at_the_deck_frequency():
+    from quosix import blocks
+    fund = np.arange(2 * 6 * len(blocks.FREQUENCIES)).reshape(2, 6, -1).astype(complex)
+    third = -fund
+    found = paths.at_frequency((fund, third), blocks.FREQUENCIES[-1])
+    assert found.shape == (2, 2, 6)
+    assert np.array_equal(found[0], fund[..., -1]) and np.array_equal(found[1], -fund[..., -1])
+    with pytest.raises(BenchError, match="not one of"):
+        paths.at_frequency((fund, third), 1.2e9)
+
+
+def test_pulse_instants_take_the_pulse_that_starts_in_the_period():
+    time = np.linspace(0.0, 10.0, 1001)
+    # pulses high over [1, 2] and [6, 7]
+    voltage = (((time >= 1) & (time <= 2)) | ((time >= 6) & (time <= 7))).astype(float)
+    on, off = paths.pulse_instants(time, voltage, 0.5, 5.0, 5.0, "gate")
+    assert on == pytest.approx(5.995, abs=1e-9) and off == pytest.approx(7.005, abs=1e-9)
+    with pytest.raises(BenchError, match="no single pulse"):
+        paths.pulse_instants(time, voltage, 0.5, 7.5, 1.0, "gate")

@@ -292,7 +292,8 @@ taken (`doc/failures.rst`).
 The runs of bc5c8c7 and 5dce3ff read every figure of both values.csv files the same. They
 took 9% and 4% more CPU than the run of 7df715f, and 27% and 21% more than that of f30067e,
 which read the same benches as 7df715f in 255 CPU minutes. The per-path deck adds four transients of
-12 LO periods and two static runs to every model bench, which the driver fault reruns at
+12 LO periods and two static runs (one in later commits, which take the other from the
+nominal core) to every model bench, which the driver fault reruns at
 every corner, the agreement bench runs three of those transients at each of its three
 points, and the fault's second entry reruns the driver bench at ss_cold. The wall time grew
 more than the CPU time, because the fault's model runs come last. The runs of f30067e and
