@@ -67,13 +67,15 @@ middle of the mismatch population, and row hr3_model judges the population. Its 
 figure is at 1.5 GHz at every corner, set by the LO drivers' turn-off timing (0.22 to
 0.28 ps per path). The LNA pair's gain mismatch of 2.9 to 4.0% at 3fLO leaves the first
 stage at 25 to 29 dB at the 1st percentile, and the summing stage cancels it. Against 20
-transistor receivers of its own (`make montecarlo`), the model's median lies inside the
-transistors' interval at tt and 1 GHz (59.4 dB against 59.9 dB) and 1.8 dB under it, on the
-safe side, at ss_cold and 1.5 GHz (55.5 dB against 57.7 dB). With one LO pulse edge moved
-it misses the 1 dB asked (`make modelcheck`). Both stand in `signoff/pending`, and
-`doc/model.rst` gives the model, its error budget, both checks and the figure under the
-other side of the stripe-group rule (41.7 to 43.2 dB with every driver device as one
-instance).
+transistor receivers of its own (`make montecarlo`: receive samples on the extracted core
+run with the target's commands on 61fd5b8, model runs on fd0765e), the model's median lies
+inside the transistors' interval at tt and 1 GHz (59.4 dB against 59.9 dB) and 1.8 dB under
+it, on the safe side, at ss_cold and 1.5 GHz (55.5 dB against 57.7 dB). With one LO pulse
+edge moved it misses the 1 dB asked (`make modelcheck` on fd0765e, extracted core against
+the model). Both stand in `signoff/pending`, and `doc/model.rst` gives the model, its error
+budget and both checks. Under the other side of the stripe-group rule, with every driver
+device as one instance, the model reads hr3_model of 41.7 to 43.2 dB (`make stripes` on
+fd0765e, model on the extracted core and the schematic driver).
 
 The nominal HR3 reads 113 to 119 dB at every corner. At that level it shows the
 integration rather than the circuit (gear reads it lower at tt), but it is clear of the
