@@ -59,7 +59,7 @@ extract: build/extracted/quosix_core.sim.spice
 build/extracted/quosix_core.spice: build/layout/quosix_core.gds circuits/quosix_core.sp circuits/quosix_lna.sp circuits/quosix_mixer.sp
 	signoff extract signoff/core.toml quosix_core
 
-build/extracted/quosix_core.sim.spice: build/extracted/quosix_core.spice quosix/extracted.py
+build/extracted/quosix_core.sim.spice: build/extracted/quosix_core.spice quosix/extracted.py quosix/netlist.py circuits/quosix_core.sp circuits/quosix_lna.sp circuits/quosix_mixer.sp
 	$(PYTHON) -m quosix.extracted $< $@
 
 # every block's shortest bench at the crossed corners, outside CI

@@ -32,10 +32,10 @@ rg3n s3n g3n 50
 
 * bias block on its 50 uA reference, the summing stages' currents taken from vdd
 iref vdd iref 50u
-xbias vdd 0 iref ref025 ref06 ibl1 ibl2 iba ibb ibc vdd vdd vdd quosix_bias
+xbias vdd 0 iref ref025 ref06 ibcs ibfd iba ibb ibc vdd vdd vdd quosix_bias
 
 xcore vdd 0 rfp rfn g1p g2p g3p g1n g2n g3n bap ban bbp bbn bcp bcn
-+ ref025 ref06 ibl1 ibl2 quosix_core
++ ref025 ref06 ibcs ibfd quosix_core
 
 vmap bap bap_in 0
 vman ban ban_in 0

@@ -1,4 +1,4 @@
-QUOSIX receive: conversion gain, HR3, output phases and supply power
+QUOSIX receive: conversion gain, HR3, output phases, supply power and LO input power
 .param flo=1e9
 .param frf={flo+10e6}
 * -40 dBm available from 2 x 50 ohm: 8.94 mV peak differential EMF
@@ -26,11 +26,12 @@ let tstep3 = 5e-12
 echo "flo = $&flo" > receive_params.txt
 echo "vdd = $&vddnom" >> receive_params.txt
 echo "vsource = $&vhalf" >> receive_params.txt
-save v(rfp) v(rfn) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xrx.vap) v(xrx.van) v(xrx.vbp) v(xrx.vbn) v(xrx.vcp) v(xrx.vcn) i(vdd)
+* the LO sources' voltages and currents, for the power that they deliver to the drivers' inputs
+save v(rfp) v(rfn) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xrx.vap) v(xrx.van) v(xrx.vbp) v(xrx.vbn) v(xrx.vcp) v(xrx.vcn) i(vdd) v(s1p) v(s2p) v(s3p) v(s1n) v(s2n) v(s3n) i(vlo1p) i(vlo2p) i(vlo3p) i(vlo1n) i(vlo2n) i(vlo3n)
 
 * tone at fLO + 10 MHz
 tran $&tstep 140n 0 $&tstep
-wrdata receive_fund.txt v(rfp) v(rfn) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xrx.vap) v(xrx.van) v(xrx.vbp) v(xrx.vbn) v(xrx.vcp) v(xrx.vcn) i(vdd)
+wrdata receive_fund.txt v(rfp) v(rfn) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xrx.vap) v(xrx.van) v(xrx.vbp) v(xrx.vbn) v(xrx.vcp) v(xrx.vcn) i(vdd) v(s1p) v(s2p) v(s3p) v(s1n) v(s2n) v(s3n) i(vlo1p) i(vlo2p) i(vlo3p) i(vlo1n) i(vlo2n) i(vlo3n)
 
 * tone at 3 fLO + 10 MHz, same available power
 let f3 = 3*flo+10e6

@@ -3,7 +3,7 @@
 + trim_ap trim_an trim_bp trim_bn trim_cp trim_cn
 + out1p out1n out2p out2n out3p out3n
 
-xbias vdd vss iref ref025 ref06 ibl1 ibl2 iba ibb ibc ibs1 ibs2 ibs3 quosix_bias
+xbias vdd vss iref ref025 ref06 ibcs ibfd iba ibb ibc ibs1 ibs2 ibs3 quosix_bias
 
 * LO drivers, one per phase, each on four switch gates
 xdrv1p vdd vss lo1p g1p quosix_lodrv
@@ -23,7 +23,7 @@ xwg2n g2n vss cparasitic c=30f
 xwg3n g3n vss cparasitic c=30f
 
 xcore vdd vss rfp rfn g1p g2p g3p g1n g2n g3n bap ban bbp bbn bcp bcn
-+ ref025 ref06 ibl1 ibl2 quosix_core
++ ref025 ref06 ibcs ibfd quosix_core
 
 * first stage, inverting transimpedance
 xbb1a vdd vss bap ban vap van ref025 iba trim_ap trim_an quosix_bb1

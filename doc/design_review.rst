@@ -5,10 +5,10 @@ The plan was reviewed before any circuit was drawn, by working concrete failing 
 it, and again later on a second reading of the plan and the specification. The first whole
 receiver was then reviewed as netlists, with its LO driver bench rerun at ss_cold (cases 11
 to 16), the signed-off receiver once more (cases 19, 20 and 24), its faster transients and
-the model against the receiver's own Monte Carlo (cases 25, 33 and 34). This table keeps
-each case that held, what was changed, and the run that now covers it. Cases 21 to 23 and 26
-to 32 concern the bias and the variants, which are not built yet. Commands are run from the project
-root.
+the model against the receiver's own Monte Carlo (cases 25, 33 and 34), and its bias (cases
+21 to 23 and 26). This table keeps each case that held, what was changed, and the run that
+now covers it. Cases 27 to 32 concern the variants, which are not built yet. Commands are run
+from the project root.
 
 .. list-table::
    :header-rows: 1
@@ -205,6 +205,50 @@ root.
        moved edge adds to each BB1 stage and each output (``doc/model.rst``).
      - ``make modelcheck``, recorded in ``doc/model.rst``; open in ``signoff/pending``
        (model_check)
+   * - 21
+     - The LNA bias diode (2.8/0.13 um) set most of the LNA pair's gain mismatch at 3 fLO
+       (2.9 to 4.0% in the model bench), and with it the first-stage HR3 of 25 to 29 dB at the
+       1st percentile.
+     - margin of the first stage
+     - One CS reference diode (5.6/0.13 um, 100 uA) shared by both LNAs, in the middle of
+       their interleaved CS stripes, so that neither its mismatch nor the bias block's
+       current tells one LNA from the other. The kit's length offset per instance on each
+       140 um CS device then set most of what was left (1.69% at ff_cold with each LNA device
+       one instance), so the CG, CS and sink devices are written as their two drawn stripe
+       groups, in the schematic and in the extracted netlist (``doc/failures.rst``). The
+       model bench now reads an LNA pair gain sigma at 3 fLO of 0.63, 0.77, 0.98 and 1.13%
+       and first-stage HR3 at the 1st percentile of 39.3, 38.3, 37.5 and 36.2 dB at ss_cold,
+       ss_hot, tt and ff_cold; with each LNA device one instance it read 1.69% and 32.9 dB at
+       ff_cold (``signoff sim signoff/quosix.toml model --corner ff_cold`` on the extracted
+       core, both runs by hand on the working tree before the commit that brought them in).
+     - Row hr3_stage1_model (the model bench's first-stage HR3 at the 1st percentile, at
+       least 30 dB at every corner); the model bench prints lna_gain_sigma_pct
+   * - 22
+     - The LNA's feed mirrors were 0.13 um long at other drain voltages than their diode: the
+       CG current read 306, 341 and 444 uA at ss_cold, ss_hot and ff_cold against 400 uA, and
+       several size comments disagreed with the operating point.
+     - input match and noise spread over corners
+     - A feed diode in the core at L = 2 um, fed 50 uA by the bias block and shared by both
+       LNAs, and every feed at L = 2 um with 10 um fingers, so that the CG feed stays in
+       saturation under vcg = 0.83 V at ss_cold. The CG current reads 371, 379, 401 and
+       424 uA at ss_cold, ss_hot, tt and ff_cold (-7.3% to +6.0%) on the extracted core.
+       Size comments give the operating point's range. With the steadier current s11 reads
+       -8.24 dB at ss_hot and 1.5 GHz (was -8.17 dB), -10.10 dB at ss_hot and 1 GHz (was
+       -9.9 dB) and -9.01 dB at tt and 1.5 GHz; one attempt at the stretch row with the CG
+       current lowered to 332 uA is recorded in ``doc/failures.rst``.
+     - Row cg_current (``op`` bench, within 10% at every corner); row s11
+   * - 23
+     - At ss_hot the bias block's xmnp sat at zero saturation margin, xmnl1 at 55 mV and
+       BB1's input pair at 61 mV.
+     - margin
+     - xmnp's overdrive is xmn0's whatever its width, so its margin comes from the PMOS
+       diode's Vsg: the PMOS diode and its two mirrors are twice as wide, and the references'
+       R1 2% shorter to hold 0.25 and 0.60 V (``doc/failures.rst``). xmnp now has 108 mV at
+       ss_hot. The smallest margins over the corners are the CS reference's mirror xmncs
+       (54.7 mV at ss_hot, a mirror of xmn0 at the CS diode's Vsg), BB1 A's input device
+       (63.5 mV, ss_hot) and an LNA's CMFB tail (70.5 mV, ss_cold).
+     - Row op_margin (``op`` bench: the smallest Vds - Vdsat over every MOS of the LNAs, OTAs
+       and bias block, at least 50 mV at every corner, with the device named in its log)
    * - 24
      - The kit draws one 2 nm length offset per MOS instance whatever its width, so the
        simulated sigma of a wide device depends on how many instances it is written as,
@@ -231,6 +275,18 @@ root.
        1.5 GHz) against gear at reltol 1e-4, run by hand on the same 140 ns decks with the
        steps left to the truncation error (at tt nominal a 200 ns deck read over the same
        window), recorded in the README (CPU time)
+   * - 26
+     - The bench's LO sources charge the drivers' inputs (about 0.4 pF each at fLO, about
+       3.5 mW at 1 GHz), which the power row does not count.
+     - power of the generator variant
+     - The receive bench prints lo_power_mw, the power that the six LO sources deliver to the
+       drivers' inputs through their 50 ohm, which is C V^2 f of those inputs and what an
+       on-chip generator would pay from vdd: 4.22 mW at tt and 1 GHz beside 35.7 mW of supply
+       power (``signoff sim signoff/quosix.toml receive --corner tt`` on the working tree of
+       the bias repair; the run saved the LO pins, and the sources' power was taken from them
+       and the source currents). The power row keeps judging the supply alone; the README and
+       the datasheet give both.
+     - Receive bench, figure lo_power_mw (no row)
    * - 33
      - The model's lower tail was too heavy against a Monte Carlo of the whole transistor
        receiver, most at ss_cold and 1.5 GHz, where its median sat about 7 dB under the

@@ -370,3 +370,74 @@ With the model, its fault and the agreement runs, ``make test`` on commit 3cddeb
 the end, because each AC run with lo1p held high found its operating point by gmin stepping.
 Fix: the stability and noise benches start every analysis from the first operating point's
 node voltages; the run of b7bac88 took 49 min 10 s with every figure the same.
+
+LNA bias from one short diode per LNA
+-------------------------------------
+Each LNA set its CS gates, and fed its CG replica, sink bias and CMFB tail, from its own
+PMOS diode of 2.8/0.13 um, and the feeds were 0.13 um long at other drain voltages than the
+diode. A hand-run deck of 20 schematic cores with their bias blocks and BB1 stages at ss_cold
+(one LO phase held high, AC at 4.5 GHz, the ratio of the two LNAs' path currents), with the
+mismatch of one group of devices drawn at a time, put 2.2% of the LNA pair's gain sigma at
+3 fLO on that diode and 1.1% on the bias block's two 50 uA mirrors, and gave the CG devices
+305 uA against 400 uA with a sigma of 54 uA. Fix: one CS reference diode and one feed diode
+(L = 2 um) in the core, shared by both LNAs and drawn between their interleaved CS stripes,
+so that neither the diodes nor the bias block's mirrors tell one LNA from the other; every
+feed at L = 2 um. The same deck then read 0.78% at ss_cold.
+
+Long feeds in triode at ss_cold
+-------------------------------
+The first long feeds were 4/1 um from an 8/1 um diode. At ss_cold the CG replica sits at
+vcg = 0.81 V, which leaves the CG feed 0.27 V, and at that width its Vdsat was 0.27 V: the
+feed ran at -3 mV of margin and the CG current fell to 338 uA (hand-run operating point of
+the schematic core). Fix: feeds of W/L 20 (40/2 um, 10 um fingers), whose Vdsat is 0.15 V;
+the CG current is then 371 to 424 uA over the corners on the extracted core (`op` bench).
+
+Lower overdrive in the bias block's mirrors
+-------------------------------------------
+Four times the width on every NMOS mirror of the bias block (and, in a second try, eight
+times at L = 2 um) raised the saturation margins of its outputs, but the mirrors then copied
+the reference 7 to 9% high at tt, because at the lower overdrive their current follows the
+difference between the outputs' drain voltages and the diode's (hand-run operating point of
+the schematic). Not taken: the mirrors keep their overdrive, as the reference's comment
+says, and the CG current stays within 10% (`op` bench).
+
+Widening xmnp alone
+-------------------
+xmnp mirrors xmn0, so its overdrive, and with it its Vdsat, is xmn0's whatever its width;
+wider, it only carries more current into the PMOS diode, whose Vsg then rises and takes
+xmnp's drain lower still. Its margin comes from that diode's Vsg. Fix: the PMOS diode and its
+two mirrors at twice the width (10 um), at 25 uA as before. The references then read 2% high at tt, from
+the mirrors' drain voltages, and R1 of each was shortened by 2%: 0.250 and 0.600 V at tt,
+0.247 to 0.250 and 0.589 to 0.600 V over the corners (hand-run operating point of the
+schematic); xmnp has 108 mV at ss_hot on the extracted core (`op` bench).
+
+The CS devices' length draws
+----------------------------
+With the shared diodes, the model bench at ff_cold on the extracted core (the LNA devices
+each one instance) read an LNA pair gain sigma of 1.69% at 3 fLO against the 1.5% aimed at.
+In the hand-run deck above at ff_cold, leaving the CS devices' mismatch out took the sigma
+from 2.1% to 0.7%: the kit's one length offset of 2 nm per instance, 1.5% of 0.13 um, on a
+140 um device. Fix: the CG, CS and sink devices are written as one instance per drawn stripe
+group (two each), as the README's rule asks of a device whose length mismatch sets a row, and
+`make extract` writes the merged extracted devices as those instances
+(`doc/design_review.rst`, case 21, gives both figures).
+
+Vias of one net too close in the LNA channel
+--------------------------------------------
+With the shared bias diodes in the middle of the PMOS row, a strap from the NMOS row and one
+from the PMOS row reached the same drain track 0.155 um apart, and the next placement 0.465 um
+apart: a Via2 of 0.345 um and a Metal2 notch of 0.205 um (KLayout DRC on the core). The
+PMOS row's placement only kept straps of different nets apart. Fix: straps of one net are
+kept at least 0.5 um apart as well (`layout/core.py`, pmos_shift).
+
+The s11 stretch row with a lower common-gate current
+----------------------------------------------------
+With the CG current held within 10% over the corners, one attempt at the s11 stretch row
+lowered it from 400 to 332 uA (the replica feed 33.2/2 um in place of 40/2 um), to raise the
+real part of the input impedance toward 100 ohm. On the extracted core at ss_hot (`signoff sim
+signoff/quosix.toml s11 --corner ss_hot --at flo=...` on a copy of the working tree) the real
+part at 1.5 GHz barely moved (71.5 against 70.1 ohm) while the input grew more capacitive
+(-68.9 against -63.6 ohm): s11 read -7.88 dB at 1.5 GHz and -9.52 dB at 1 GHz, against
+-8.24 and -10.10 dB at 400 uA, and -12.6 dB at tt and 0.5 GHz. The real part is set by the
+loading of the LNA outputs more than by the CG devices. Not taken; the row stays open in
+`signoff/pending`.

@@ -26,8 +26,13 @@ Matching
 
 The common-gate, common-source and sink devices of the two LNAs are drawn as two stripe
 groups each and interleaved 1p 2p 2n 1n 1n 2n 2p 1p, so that each pair of devices shares one
-centroid. Cb and Ca are placed 1p 2p 2n 1n. The other LNA devices and capacitors sit in
-mirrored halves, LNA 1 on the left.
+centroid. The bias diodes that both LNAs share sit in the middle of the PMOS row, between
+the two halves of the common-source interleave: the common-source reference at the centroid
+of the devices it sets, the feed diode's two halves either side of it. Cb and Ca are placed
+1p 2p 2n 1n. The other LNA devices and capacitors sit in mirrored halves, LNA 1 on the
+left. The schematic writes each stripe group of the common-gate, common-source and sink
+devices as an instance of its own, and ``make extract`` writes the extracted devices the
+same way (``quosix/extracted.py``), so that each group draws its own mismatch.
 
 Each mixer switch is drawn as two 4-finger stripes in the order p1 n1 n2 p2 p2 n2 n1 p1,
 with a shorted 2-finger dummy at each end next to a substrate tap.

@@ -10,14 +10,15 @@ SIZES = {
     "mcg": ("nmos", 80, 0.13, 8),
     "mcs": ("pmos", 140, 0.13, 50),
     "mcssink": ("nmos", 136, 0.13, 40),
-    "mbias": ("pmos", 2.8, 0.13, 1),
-    "msinkfeed": ("pmos", 1.4, 0.13, 1),
+    "mcsbias": ("pmos", 5.6, 0.13, 2),
+    "mfdbias": ("pmos", 40, 2.0, 4),
+    "msinkfeed": ("pmos", 40, 2.0, 4),
     "mtrim": ("pmos", 8, 0.5, 1),
     "msinkbias": ("nmos", 3.4, 0.13, 1),
-    "mnfeed": ("pmos", 0.35, 0.13, 1),
-    "mnbias": ("nmos", 8, 1.0, 1),
+    "mnfeed": ("pmos", 20, 2.0, 2),
+    "mnbias": ("nmos", 16, 1.0, 2),
     "mtail": ("nmos", 48, 1.0, 6),
-    "mcgfeed": ("pmos", 1.54, 0.13, 1),
+    "mcgfeed": ("pmos", 40, 2.0, 4),
     "mrep": ("nmos", 5, 0.13, 1),
     "msense": ("nmos", 8, 0.5, 1),
     "mref": ("nmos", 8, 0.5, 1),
@@ -284,7 +285,7 @@ def capacitor(frame, x, y, width, length, side, top_net, bottom_net):
 # their rows; the other devices sit in mirrored halves, LNA 1 on the left.
 PAIR_WIDTH = 552.0
 GAP = 1.5
-SHARED = {"vdd", "vss", "rfp", "rfn", "ref025", "ref06"}
+SHARED = {"vdd", "vss", "rfp", "rfn", "ref025", "ref06", "ibcs", "ibfd"}
 # Channel tracks from the NMOS row up to the PMOS row (net, width), one for each LNA unless
 # shared: the outputs, then nets of the NMOS row alone, nets of both rows, the PMOS row alone.
 TRACKS = [("outp", 0.4), ("outn", 0.4),
@@ -292,7 +293,7 @@ TRACKS = [("outp", 0.4), ("outn", 0.4),
           ("vss", 3.0), ("tail", 0.4), ("repsrc", 0.4), ("cms", 0.4), ("ref06", 0.4),
           ("drainp", 2.0), ("drainn", 2.0), ("sinkbias", 0.4), ("nbias", 0.4), ("vcg", 0.4),
           ("mirror", 0.4), ("cmc", 0.4),
-          ("csgp", 0.4), ("csgn", 0.4), ("ibias", 0.4), ("ref025", 0.4), ("vdd", 3.0)]
+          ("ibfd", 0.4), ("csgp", 0.4), ("csgn", 0.4), ("ibcs", 0.4), ("ref025", 0.4), ("vdd", 3.0)]
 # LNA 1 and 2 alternate so that each device pair has one centroid: 1 2 2 1 on each side
 INTERLEAVE = [("p", 1), ("p", 2), ("n", 2), ("n", 1), ("n", 1), ("n", 2), ("p", 2), ("p", 1)]
 
@@ -301,15 +302,15 @@ SMALL_N = [("msinkbias", "sinkbias", "sinkbias", None), ("mnbias", "nbias", "nbi
            ("mtail", "nbias", "tail", None), ("mrep", "vcg", "vcg", "repsrc"),
            ("msense", "cms", "cmc", "tail"), ("mref", "ref06", "mirror", "tail")]
 # PMOS row above the channel, every source on the vdd rail: size, gate, drain
-SMALL_P = [("mbias", "ibias", "ibias"), ("msinkfeed", "ibias", "sinkbias"), ("mtrim", "cmc", "sinkbias"),
-           ("mnfeed", "ibias", "nbias"), ("mcgfeed", "ibias", "vcg"), ("mloadd", "mirror", "mirror"),
+SMALL_P = [("msinkfeed", "ibfd", "sinkbias"), ("mtrim", "cmc", "sinkbias"),
+           ("mnfeed", "ibfd", "nbias"), ("mcgfeed", "ibfd", "vcg"), ("mloadd", "mirror", "mirror"),
            ("mloado", "mirror", "cmc")]
 # resistors beside the PMOS row: size, near-end net, far-end net
-RESISTORS = [("rdc", "rfp", "vss"), ("rcs", "ibias", "csgp"), ("rsink", "sinkbias", "sinkgp"),
+RESISTORS = [("rdc", "rfp", "vss"), ("rcs", "ibcs", "csgp"), ("rsink", "sinkbias", "sinkgp"),
              ("rcg", "vcg", "cgp"), ("rsense", "drainp", "cms"), ("ro", "outp", "ref025"),
              ("rrep", "repsrc", "vss"), ("rgain", "cmc", "mirror"), ("ro", "outn", "ref025"),
              ("rsense", "drainn", "cms"), ("rcg", "vcg", "cgn"), ("rsink", "sinkbias", "sinkgn"),
-             ("rcs", "ibias", "csgn"), ("rdc", "rfn", "vss")]
+             ("rcs", "ibcs", "csgn"), ("rdc", "rfn", "vss")]
 # capacitors above the PMOS row: size, top plate, bottom plate
 CAPS_LOW = [("ccs", "csgp", "rfn"), ("ccsink", "sinkgp", "rfn"), ("cvcg", "vcg", "vss"),
             ("ccsink", "sinkgn", "rfp"), ("ccs", "csgn", "rfp")]
@@ -338,9 +339,16 @@ def row_n():
     return devices
 
 
+# The LNAs' shared bias diodes sit in the middle of the CS stripes: the CS reference at
+# the centroid of the devices it sets, the feed diode's two halves either side of it.
+CENTRE_P = [("mfdbias", "ibfd", "ibfd"), ("mcsbias", "ibcs", "ibcs"), ("mfdbias", "ibfd", "ibfd")]
+
+
 def row_p():
     devices = [(size, own(g, 1), own(d, 1)) for size, g, d in SMALL_P]
-    for side, lna in INTERLEAVE:
+    for k, (side, lna) in enumerate(INTERLEAVE):
+        if k == len(INTERLEAVE) // 2:
+            devices += CENTRE_P
         devices.append(("mcs", own(f"csg{side}", lna), own(f"drain{side}", lna)))
     devices += [(size, own(g, 2), own(d, 2)) for size, g, d in reversed(SMALL_P)]
     return devices
@@ -366,15 +374,22 @@ def row_straps(devices, x):
 
 
 # The PMOS row sits over the NMOS row. It is shifted until no strap of one row crosses a
-# strap of the other on its way to a deeper track.
+# strap of the other on its way to a deeper track, and no two straps of one net run closer
+# than the Metal2 space (0.26 um straps 0.21 um apart) to a shared track.
 def pmos_shift(n_start, order):
     n_points, n_end = row_straps(row_n(), n_start)
     p_points, p_end = row_straps(row_p(), 0.0)
     centred = n_start + (n_end - n_start - p_end) / 2
+
+    def clear(xn, tn, xp, tp):
+        gap = abs(xn - xp)
+        if tn == tp:
+            return gap > 0.5
+        return gap > 0.55 or order[tp] >= order[tn]
+
     for step in range(200):
         shift = centred + 0.05 * step
-        if all(abs(xn - (xp + shift)) > 0.55 or order[tp] >= order[tn]
-               for xn, tn in n_points for xp, tp in p_points):
+        if all(clear(xn, tn, xp + shift, tp) for xn, tn in n_points for xp, tp in p_points):
             return shift
     raise RuntimeError("no PMOS row shift clears the NMOS straps")
 
@@ -751,12 +766,12 @@ def draw_core():
         frame.rect("TopMetal2", min(xs) - 1.5, bottom, max(xs) + 1.5, bottom + JOIN_WIDTH, net)
 
     # port labels, on the middle of each shared track and on the left end of each bias track
-    for net in ("vdd", "vss", "rfp", "rfn", "ref025", "ref06", "ibias1", "ibias2"):
+    for net in ("vdd", "vss", "rfp", "rfn", "ref025", "ref06", "ibcs", "ibfd"):
         left, right = info["extent"][net]
         x = (left + right) / 2 if net in SHARED else left + 0.3
         y = LNA_Y + tracks[net][0]
         frame.rect("Metal3", x - 0.2, y - tracks[net][1] / 2, x + 0.2, y + tracks[net][1] / 2)
-        label(top, "Metal3", x, y, {"ibias1": "ibl1", "ibias2": "ibl2"}.get(net, net))
+        label(top, "Metal3", x, y, net)
     for net in ("g1p", "g2p", "g3p", "g1n", "g2n", "g3n"):
         y = lo_y[net][0]
         frame.rect("Metal3", 0.0, y - LO_WIDTH / 2, 0.6, y + LO_WIDTH / 2)

@@ -85,6 +85,14 @@ def static_fixture():
     return [".param flo=1e9 frf=1.01e9 vhalf=0 fblk=1e9 vblk=0"] + fixture("lo_static.inc")
 
 
+def print_figures(result, notes=()):
+    """A command bench's output: its notes as comment lines, then `name = value` lines."""
+    for note in notes:
+        print(f"# {note}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+
+
 def run_ngspice(folder, name, lines):
     """Write the deck NAME.sp in folder, run it, and fail on any ngspice error in NAME.log."""
     deck = os.path.join(folder, f"{name}.sp")

@@ -186,10 +186,10 @@ def core_netlist(title, header, cells, copies):
             f"csp{n} sp1{n} rfp{n} 1n",
             f"csn{n} sn1{n} rfn{n} 1n",
             f"iref{n} vdd iref{n} 50u",
-            f"xbias{n} vdd 0 iref{n} ref025{n} ref06{n} ibl1{n} ibl2{n} iba{n} ibb{n} ibc{n} vdd vdd vdd quosix_bias",
+            f"xbias{n} vdd 0 iref{n} ref025{n} ref06{n} ibcs{n} ibfd{n} iba{n} ibb{n} ibc{n} vdd vdd vdd quosix_bias",
             f"xcore{n} vdd 0 rfp{n} rfn{n} {' '.join(PHASES)} "
             + " ".join(f"b{s}{side}{n}" for s in STAGES for side in "pn")
-            + f" ref025{n} ref06{n} ibl1{n} ibl2{n} quosix_core",
+            + f" ref025{n} ref06{n} ibcs{n} ibfd{n} quosix_core",
         ]
         for s in STAGES:
             for side in "pn":
@@ -298,7 +298,7 @@ def baseband_netlist(title, header, cells, copies):
         lines += [
             f"* copy {c}",
             f"iref{n} vdd iref{n} 50u",
-            f"xbias{n} vdd 0 iref{n} ref025{n} ref06{n} ibl1{n} ibl2{n} iba{n} ibb{n} ibc{n} "
+            f"xbias{n} vdd 0 iref{n} ref025{n} ref06{n} ibcs{n} ibfd{n} iba{n} ibb{n} ibc{n} "
             f"ibs1{n} ibs2{n} ibs3{n} quosix_bias",
             # BB1: a differential test current into its inputs, each output loaded by the two
             # summing inputs it drives (2 x 20 kohm to the 0.25 V virtual grounds)

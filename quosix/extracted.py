@@ -7,14 +7,27 @@ and channel nets) are merged back into one device with their widths, finger coun
 junction areas and perimeters summed, and dummies with every terminal on one net are
 dropped. Capacitors, resistors and every other line are kept as Magic wrote them, so the
 wiring capacitance is unchanged. Merged stripes share one mismatch draw, the pessimistic
-side. A device that the schematic splits on purpose for its mismatch (the LO driver's
-first-stage PMOS) must not be merged this way once it is drawn.
+side, unless the schematic writes them apart (below).
+
+Each merged transistor then takes the name of the schematic device that has its model,
+length, gate, bulk and channel nets (xlna1_xmcgp1 for xmcgp1 of xlna1), so that benches can
+name it, and one that matches no schematic device keeps Magic's name. Where the schematic
+writes a transistor as several equal instances in parallel, one for each drawn stripe group
+(the LNAs' CG, CS and sink devices, the feed diode's halves), the merged device is written
+as those instances, each with an equal share of the width, fingers and junction areas and
+perimeters, so that each group draws its own mismatch as it does in the schematic.
 
     python3 -m quosix.extracted MAGIC_NETLIST OUT
 """
 
+import os
 import re
 import sys
+
+from quosix import netlist
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = ("quosix_core", "quosix_lna", "quosix_mixer")
 
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos$")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -88,6 +101,75 @@ def merge(text):
     return "\n".join(out)
 
 
+def mos_key(model, drain, gate, source, bulk, length):
+    return model, gate, bulk, tuple(sorted((drain, source))), number(length)
+
+
+def schematic_names(text, cell="quosix_core"):
+    """{(model, gate, bulk, channel, length): [names]} of the schematic's transistors under
+    cell. Devices in parallel share a key."""
+    named = {}
+    for path, model, nodes, parameters in netlist.leaf_devices(netlist.logical_lines(text), cell):
+        if MOS.match(model):
+            named.setdefault(mos_key(model, *nodes, parameters.get("l", "0")), []).append("_".join(path))
+    return named
+
+
+def split(tokens, names):
+    """Lines for one merged transistor written as the schematic's equal parallel instances."""
+    count = len(names)
+    values = dict(token.split("=", 1) for token in tokens if "=" in token)
+    fingers = round(number(values.get("ng", "1")))
+    if fingers % count:
+        raise ExtractedError(f"{tokens[0]}: {fingers} fingers do not split into the schematic's {count} "
+                             f"instances {', '.join(names)}")
+    plain = [token for token in tokens[1:] if "=" not in token]
+    lines = []
+    for name in names:
+        words = [name] + plain
+        for key, value in values.items():
+            if key == "ng":
+                value = str(fingers // count)
+            elif key in SUMMED:
+                value = f"{number(value) / count:.6g}"
+            words.append(f"{key}={value}")
+        lines.append(" ".join(words))
+    return lines
+
+
+def rename(text, names):
+    """The merged netlist with each transistor under the name of the schematic device that
+    matches it, or written as the schematic's parallel instances where there are several."""
+    found = {}
+    parsed = []
+    for line in text.split("\n"):
+        tokens = line.split()
+        device = parse_mos(tokens) if tokens and tokens[0][0] in "Xx" else None
+        key = None
+        if device:
+            name, (drain, gate, source, bulk), model, values = device
+            key = mos_key(model, drain, gate, source, bulk, values.get("l", "0"))
+            found[key] = found.get(key, 0) + 1
+        parsed.append((line, key))
+    out = []
+    for line, key in parsed:
+        if key is None or key not in names or found[key] != 1:
+            out.append(line)
+        elif len(names[key]) == 1:
+            out.append(names[key][0] + line[len(line.split()[0]):])
+        else:
+            out.extend(split(line.split(), names[key]))
+    return "\n".join(out)
+
+
+def schematic_text():
+    parts = []
+    for name in SCHEMATIC:
+        with open(os.path.join(ROOT, "circuits", f"{name}.sp")) as handle:
+            parts.append(handle.read())
+    return "\n".join(parts)
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: python3 -m quosix.extracted MAGIC_NETLIST OUT", file=sys.stderr)
@@ -97,8 +179,8 @@ def main(argv):
             text = handle.read()
         if not re.search(r"^\.subckt\s", text, re.I | re.M):
             raise ExtractedError(f"{argv[0]}: no .subckt")
-        merged = merge(text)
-    except (ExtractedError, OSError) as error:
+        merged = rename(merge(text), schematic_names(schematic_text()))
+    except (ExtractedError, netlist.NetlistError, OSError) as error:
         print(f"extracted error: {error}", file=sys.stderr)
         return 1
     with open(argv[1], "w") as handle:

@@ -197,6 +197,7 @@ STAGE1 = ("xrx.va", "xrx.vb", "xrx.vc")
 # T/6 after BB1 A's, so VB leads VA by 60 degrees, and out2 and out3 lead out1 by 60
 # and 120 degrees.
 EXPECTED_PHASE = {"out2": 60.0, "out3": 120.0}
+LO_PHASES = ("1p", "2p", "3p", "1n", "2n", "3n")     # sources vlo1p ... on nodes s1p ...
 
 
 def read_params(path):
@@ -262,6 +263,11 @@ def receive_figures(folder):
     inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
     current = -np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
     figures["power_mw"] = current * vdd * 1e3
+    # what the six LO sources deliver to the drivers' inputs through their 50 ohm, C V^2 f
+    # of those inputs: a generator on the chip that drives them pays the same from vdd
+    delivered = sum(-column(fund, f"v(s{phase})", files["fund"]) * column(fund, f"i(vlo{phase})", files["fund"])
+                    for phase in LO_PHASES)
+    figures["lo_power_mw"] = np.trapezoid(delivered[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3
     figures["source_v"] = source
     for name in OUTPUTS:
         figures[f"gain_{name}_db"] = gains[name]

@@ -105,3 +105,55 @@ def instances_of(lines, parent, child):
     return found
 
 
+
+
+def subckts(lines):
+    """{name: (ports, body lines)} of every subcircuit in the logical lines."""
+    found = {}
+    body = None
+    for line in lines:
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1:
+            body = []
+            found[words[1]] = ([word for word in words[2:] if "=" not in word], body)
+        elif words[:1] and words[0].lower() == ".ends":
+            body = None
+        elif words and body is not None:
+            body.append(line)
+    return found
+
+
+def leaf_devices(lines, cell, path=(), nets=None):
+    """Every instance under `cell` whose model is no subcircuit of the lines, as
+    (instance path, model, nodes, parameters). A net inside an instance is named by the
+    instance path and the net joined with '_', as the extraction names them."""
+    cells = subckts(lines)
+    if cell not in cells:
+        raise NetlistError(f"no subcircuit {cell}")
+    ports, body = cells[cell]
+    nets = nets or {}
+    devices = []
+    for line in body:
+        tokens = line.split()
+        if not tokens or tokens[0][0].lower() != "x":
+            continue
+        indices, model = element_nodes(tokens)
+        nodes = []
+        for index in indices:
+            net = tokens[index]
+            if net in nets:
+                nodes.append(nets[net])
+            elif net in ports or not path:
+                nodes.append(net)
+            else:
+                nodes.append("_".join(path + (net,)))
+        here = path + (tokens[0],)
+        if model in cells:
+            inner = cells[model][0]
+            if len(inner) != len(nodes):
+                raise NetlistError(f"{'.'.join(here)}: {len(nodes)} nodes for the {len(inner)} ports of {model}")
+            devices += leaf_devices(lines, model, here, dict(zip(inner, nodes)))
+        else:
+            parameters = dict(token.split("=", 1) for token in tokens if "=" in token)
+            devices.append((here, model, nodes, parameters))
+    return devices

@@ -132,7 +132,7 @@ def deck(header, cells, flo=FLO, moved=(0.0, 0.0), title="QUOSIX model: per-path
              f".param flo={flo:.6e} tlo={{1/flo}} frf={flo + tone[1]:.6e} vhalf={TONE} "
              f"fblk={3 * flo + tone[3]:.6e} vblk={TONE}",
              "vdd vdd 0 {vdd}", "iref vdd iref 50u",
-             "xbias vdd 0 iref ref025 ref06 ibl1 ibl2 iba ibb ibc ibs1 ibs2 ibs3 quosix_bias",
+             "xbias vdd 0 iref ref025 ref06 ibcs ibfd iba ibb ibc ibs1 ibs2 ibs3 quosix_bias",
              # RF source as in the receiver's testbench: 2 x 50 ohm, both tones, DC blocked
              "vsp sp 0 dc 0 sin(0 {vhalf} {frf})", "vsn sn 0 dc 0 sin(0 {-vhalf} {frf})",
              "vbp sbp sp dc 0 sin(0 {vblk} {fblk})", "vbn sbn sn dc 0 sin(0 {-vblk} {fblk})",
@@ -144,7 +144,7 @@ def deck(header, cells, flo=FLO, moved=(0.0, 0.0), title="QUOSIX model: per-path
                   f"xw{gate} {gate} 0 cparasitic c=30f"]
     lines += lo
     lines.append("xcore vdd 0 rfp rfn " + " ".join(PHASES) + " " + " ".join(BB1_PORTS)
-                 + " ref025 ref06 ibl1 ibl2 quosix_core")
+                 + " ref025 ref06 ibcs ibfd quosix_core")
     lines += [f"vg{port} {port} 0 {CHANNEL}" for port in BB1_PORTS]
     # nominal switch at the channel's common mode, for the corner's threshold
     lines += ["xreference refd vdd refs 0 sg13_lv_nmos w=56u l=0.13u ng=8 mm_ok=0",

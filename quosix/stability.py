@@ -214,10 +214,7 @@ def main():
     except (StabilityError, NetlistError, BenchError, OSError, ValueError) as error:
         print(f"stability error: {error}", file=sys.stderr)
         return 1
-    for key, value in details:
-        print(f"# {key}: {value:.2f}")
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
+    bench.print_figures(result, [f"{key}: {value:.2f}" for key, value in details])
     return 0
 
 

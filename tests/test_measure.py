@@ -209,6 +209,12 @@ def write_run(folder, out_fund, out_third, rf_amplitude, flo=1e9):
             cols[f"v({name}p)"] = 0.25 + wave
             cols[f"v({name}n)"] = 0.25 - wave
         cols["i(vdd)"] = np.full_like(time, -0.025)
+        # each LO source a square wave between 0 and 1.2 V over one sixth of the period,
+        # driving 1 mA while high and none while low: 0.2 mW a source
+        for k, phase in enumerate(measure.LO_PHASES):
+            high = ((time * flo - k / 6) % 1.0) < 1 / 6
+            cols[f"v(s{phase})"] = np.where(high, 1.2, 0.0)
+            cols[f"i(vlo{phase})"] = np.where(high, -1e-3, 0.0)
         return cols
 
     for label, outputs, rf in (("fund", out_fund, rf_amplitude), ("third", out_third, rf_amplitude)):
@@ -232,6 +238,8 @@ def test_receive_known_answer(tmp_path):
     assert figures["hr3_stage1_db"] == pytest.approx(20.0, abs=1e-6)
     assert figures["phase_err_deg"] == pytest.approx(math.degrees(0.01), abs=1e-6)
     assert figures["power_mw"] == pytest.approx(30.0, rel=1e-9)
+    # 10 ps samples resolve each 167 ps pulse to within one sample
+    assert figures["lo_power_mw"] == pytest.approx(6 * 1.2 / 6, rel=1e-2)
 
 
 def write_blocker_run(folder, drops_db, flo=1e9):

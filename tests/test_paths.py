@@ -12,7 +12,7 @@ def flat_core(swap=None):
     """A flat core as the extraction writes it: the 24 switches of the phase map, an LNA
     device and a capacitor. swap: (gate, LNA net) of a switch sent to the wrong stage."""
     lines = [".subckt quosix_core vdd vss rfp rfn g1p g2p g3p g1n g2n g3n bap ban bbp bbn bcp bcn "
-             "ref025 ref06 ibl1 ibl2",
+             "ref025 ref06 ibcs ibfd",
              "X0 xlna1_drainp xlna1_cgp rfp vss sg13_lv_nmos w=80u l=0.13u ng=8"]
     number = 1
     for lna in (0, 1):

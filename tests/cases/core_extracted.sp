@@ -1,5 +1,5 @@
 * a few devices of the core as the extractor writes it: flat, renumbered, nets x1/n as x1_n
-.subckt quosix_core vdd vss rfp rfn g1p g2p g3p g1n g2n g3n bap ban bbp bbn bcp bcn ref025 ref06 ibl1 ibl2
+.subckt quosix_core vdd vss rfp rfn g1p g2p g3p g1n g2n g3n bap ban bbp bbn bcp bcn ref025 ref06 ibcs ibfd
 X0 xlna1_drainp xlna1_cgp rfp vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=80u l=0.13u ng=8
 X1 rfn xlna2_cgn xlna2_drainn vss sg13_lv_nmos w=80u l=0.13u ng=8
 X2 rfp vss vss rppd l=4.7u w=2u

@@ -156,12 +156,12 @@ on each LO gate net for the stub from its driver to the core.
 
 | Cell | Contents |
 |---|---|
-| quosix_lna | common-gate NMOS with its source on the RF pin (0.4 mA, 640 ohm DC return), inverter common-source stage cross-driven from the other pin, CMFB on the NMOS sink bias, Ca/Cb divider on the CG gates, 10 pF DC blocks, 5.1 mA at tt |
+| quosix_lna | common-gate NMOS with its source on the RF pin (0.4 mA from a replica, 640 ohm DC return), inverter common-source stage cross-driven from the other pin, CMFB on the NMOS sink bias, Ca/Cb divider on the CG gates, 10 pF DC blocks, bias feeds at L = 2 um from the core's feed diode |
 | quosix_mixer | double-balanced quad of 56/0.13 um NMOS switches, 18 ohm at tt, with a shorted dummy at each end |
 | quosix_lodrv | two inverters to the gates of four switches: 68 um NMOS and 208 um PMOS (L = 0.2 um, eight separate stripe groups, so that their length draws average), then 80 um NMOS in two groups and 130 um PMOS in four, 15 MOS instances |
 | quosix_ota | fully differential two-stage OTA, PMOS input, self-biased first-stage loads, five-transistor CMFB that also pulls the outputs down, 17 MOS devices |
-| quosix_bias | mirrors from iref, and the 0.25 V and 0.6 V references |
-| quosix_core | two LNAs and six mixers on the phase map, drawn |
+| quosix_bias | mirrors from iref (the LNA pair's CS reference of 100 uA and feed reference of 50 uA, the OTAs' currents), and the 0.25 V and 0.6 V references |
+| quosix_core | two LNAs, the bias diodes that they share (CS reference, feed diode), and six mixers on the phase map, drawn |
 | quosix_bb1 | OTA with RF 2.59 kohm, CF 6.15 pF, and 14.7 pF across its inputs |
 | quosix_sum | OTA with 20 kohm inputs and a 10 kohm feedback (0.34 pF across it) |
 | quosix_rx | the receiver |
@@ -177,10 +177,15 @@ simulate the same netlists. We write a device whose length mismatch sets a row a
 instance per drawn stripe group. These are the LO driver's first-stage PMOS, which sets the
 switch turn-off (eight groups of 26 um at L = 0.2 um), and its second stage (NMOS in two
 groups of 40 um, PMOS in four of 32.5 um), which sets the turn-on and the gap between
-phases. Every other device is one instance, which overstates its length mismatch. Among them are the LNA
-devices and the switches, whose stripes the extraction merges into one device each.
-`make stripes` gives hr3_model with each driver device written as one instance, and
-`doc/model.rst` gives both figures.
+phases. The LNAs' common-gate, common-source and sink devices, whose length mismatch sets
+the LNA pair's gain mismatch at 3fLO and so row hr3_stage1_model, are each drawn as two
+stripe groups interleaved with the other LNA's, and written as one instance per group; the
+extraction merges a transistor's stripes, and `make extract` writes the merged device as
+the schematic's instances again (`quosix/extracted.py`). Every other device is one instance,
+which overstates its length mismatch; among them are the switches, whose stripes the
+extraction merges into one device each. `make stripes` gives hr3_model with each driver
+device written as one instance, and `doc/model.rst` gives both figures; the LNA pair's
+figures with each LNA device as one instance are in `doc/design_review.rst` (case 21).
 
 ## Layout
 
@@ -204,13 +209,14 @@ reltol 1e-3. `benches/receiver.toml` describes the cells and benches once for
 
 | Bench | What it does |
 |---|---|
-| receive | two 140 ns transients at -40 dBm (tone at fLO+10 MHz, then at 3fLO+10 MHz); each baseband tone fitted over 40 to 140 ns and the RF pins' tone by a single-bin DFT over the same window (`quosix/measure.py`, see CPU time): gain from the RF pins, HR3 and first-stage HR3 (worst output), phase error, supply power |
+| receive | two 140 ns transients at -40 dBm (tone at fLO+10 MHz, then at 3fLO+10 MHz); each baseband tone fitted over 40 to 140 ns and the RF pins' tone by a single-bin DFT over the same window (`quosix/measure.py`, see CPU time): gain from the RF pins, HR3 and first-stage HR3 (worst output), phase error, supply power, and the power that the six LO sources deliver into the drivers' inputs (at the LO pins, behind their 50 ohm) |
 | blocker | -60 dBm tone at fLO+10 MHz without and with a -20 dBm blocker at 3fLO+40 MHz, two 140 ns transients measured as in receive |
 | s11 | 100 ns with the LO running, tone at fLO+20 MHz, impedance over 50 to 100 ns |
 | stability | every loop by Tian's method on a probed copy of the netlist, all phases low and lo1p high, every instance (`quosix/stability.py`) |
 | startup | LO idle: supply and iref ramped together, iref 1 us late, and every OTA output starting at vdd |
 | nf | noise figure estimate from .noise with a static LO, folded with the effective LO's Fourier coefficients (`quosix/nf.py`) |
 | lodrv | 50 LO driver copies with their own mismatch draws, each on four switches and the core's LO line, at 1.5 GHz: every switch timed by its own drain current at the corner's threshold (channel at 0.25 V), turn-off and turn-on sigma per mixer path, gap to the next phase (mean, mean less four sigma), edges, gate amplitude, time above the gate voltage at which the nominal switch reaches its threshold; a switch that never crosses its threshold stops the deck |
+| op | (`quosix/oppoint.py`) the receiver's operating point with every LO phase low: the smallest Vds - Vdsat (the PSP model's vsat) over every MOS of the LNAs, OTAs and bias block with that device's name in its log (switches and LO drivers aside), and the current of each common-gate device against its design value of 400 uA |
 | phases | the receiver with each LO phase held high in turn, AC at 1 GHz: the signal at each BB1 input against the plan's phase map, as the worst departure in units of one path |
 | model | the receiver model (`quosix/model.py`, `doc/model.rst`) on block Monte Carlo decks at the corner, with the kit's mismatch sections: the LO driver bench's 50 drivers (each switch's turn-on and turn-off), 20 extracted cores with their BB1 stages (every mixer path's current per RF volt at fLO and 3fLO, one phase held high at a time, and the LNA loop impedance at both), one core with nominal devices, 20 BB1 and SUM copies, and the per-path deck (the core with its six drivers and an ammeter on every switch, at 1.5 GHz: the window share, turn-on weight and own gain, and how a path's own error splits with the next path); 1,000 drawn receivers, HR3 of the worst output at the 1st percentile at nine LO frequencies from 0.5 to 1.5 GHz, and the error budget |
 | agreement | at the row's fLO, one whole-receiver transient as in receive (tone at fLO+10 MHz) against the model on nominal blocks of the same corner: the largest gain difference of the three outputs |
