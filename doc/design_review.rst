@@ -220,7 +220,8 @@ from the project root.
        and first-stage HR3 at the 1st percentile of 39.3, 38.3, 37.5 and 36.2 dB at ss_cold,
        ss_hot, tt and ff_cold; with each LNA device one instance it read 1.69% and 32.9 dB at
        ff_cold (``signoff sim signoff/quosix.toml model --corner ff_cold`` on the extracted
-       core, both runs by hand on the working tree before the commit that brought them in).
+       core of the working tree before the stripe groups were written apart; the figures as
+       written come from ``make test`` on 3474141).
      - Row hr3_stage1_model (the model bench's first-stage HR3 at the 1st percentile, at
        least 30 dB at every corner); the model bench prints lna_gain_sigma_pct
    * - 22
@@ -231,11 +232,12 @@ from the project root.
      - A feed diode in the core at L = 2 um, fed 50 uA by the bias block and shared by both
        LNAs, and every feed at L = 2 um with 10 um fingers, so that the CG feed stays in
        saturation under vcg = 0.83 V at ss_cold. The CG current reads 371, 379, 401 and
-       424 uA at ss_cold, ss_hot, tt and ff_cold (-7.3% to +6.0%) on the extracted core.
+       424 uA at ss_cold, ss_hot, tt and ff_cold (-7.3% to +6.0%) on the extracted core
+       (``make test`` on 3474141).
        Size comments give the operating point's range. With the steadier current s11 reads
-       -8.24 dB at ss_hot and 1.5 GHz (was -8.17 dB), -10.10 dB at ss_hot and 1 GHz (was
-       -9.9 dB) and -9.01 dB at tt and 1.5 GHz; one attempt at the stretch row with the CG
-       current lowered to 332 uA is recorded in ``doc/failures.rst``.
+       -8.20 dB at ss_hot and 1.5 GHz (was -8.17 dB), -10.05 dB at ss_hot and 1 GHz (was
+       -9.9 dB) and -8.96 dB at tt and 1.5 GHz (``make test`` on 3474141); one attempt at the
+       stretch row with the CG current lowered to 332 uA is recorded in ``doc/failures.rst``.
      - Row cg_current (``op`` bench, within 10% at every corner); row s11
    * - 23
      - At ss_hot the bias block's xmnp sat at zero saturation margin, xmnl1 at 55 mV and
@@ -282,10 +284,8 @@ from the project root.
      - The receive bench prints lo_power_mw, the power that the six LO sources deliver to the
        drivers' inputs through their 50 ohm, which is C V^2 f of those inputs and what an
        on-chip generator would pay from vdd: 4.22 mW at tt and 1 GHz beside 35.7 mW of supply
-       power (``signoff sim signoff/quosix.toml receive --corner tt`` on the working tree of
-       the bias repair; the run saved the LO pins, and the sources' power was taken from them
-       and the source currents). The power row keeps judging the supply alone; the README and
-       the datasheet give both.
+       power, 3.11 to 5.51 mW over the corners (``make test`` on 3474141). The power row
+       keeps judging the supply alone; the README and the datasheet give both.
      - Receive bench, figure lo_power_mw (no row)
    * - 33
      - The model's lower tail was too heavy against a Monte Carlo of the whole transistor

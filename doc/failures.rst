@@ -436,8 +436,9 @@ With the CG current held within 10% over the corners, one attempt at the s11 str
 lowered it from 400 to 332 uA (the replica feed 33.2/2 um in place of 40/2 um), to raise the
 real part of the input impedance toward 100 ohm. On the extracted core at ss_hot (`signoff sim
 signoff/quosix.toml s11 --corner ss_hot --at flo=...` on a copy of the working tree) the real
-part at 1.5 GHz barely moved (71.5 against 70.1 ohm) while the input grew more capacitive
+part at 1.5 GHz barely moved (71.5 against 69.6 ohm) while the input grew more capacitive
 (-68.9 against -63.6 ohm): s11 read -7.88 dB at 1.5 GHz and -9.52 dB at 1 GHz, against
--8.24 and -10.10 dB at 400 uA, and -12.6 dB at tt and 0.5 GHz. The real part is set by the
+-8.20 and -10.05 dB at 400 uA (``make test`` on 3474141), and -12.6 dB at tt and 0.5 GHz
+against -13.5 dB. The real part is set by the
 loading of the LNA outputs more than by the CG devices. Not taken; the row stays open in
 `signoff/pending`.

@@ -231,7 +231,13 @@ drivers and 20 cores (about 10% and 16% of a sigma, one standard error).
      - 0.04%
 
 The nominal receiver of each corner reads 111 to 117 dB. The LNA pair's gain mismatch of 3
-to 4% leaves the first stage at 25 to 29 dB, and the summing stage cancels it.
+to 4% left the first stage at 25 to 29 dB, and the summing stage cancels it. Since the LNA
+bias repair (QUOSIX design review, case 21: bias diodes shared by both LNAs, the LNA devices
+written as their drawn stripe groups) the model bench reads an LNA pair gain sigma at 3 fLO
+of 0.63, 0.77, 0.98 and 1.13% and a first-stage HR3 at the 1st percentile of 39.3, 38.3,
+37.5 and 36.2 dB at ss_cold, ss_hot, tt and ff_cold, with hr3_model at 47.5, 47.2, 48.1 and
+49.5 dB (``make test`` in a clean clone of 3474141, extracted core); the first stage is row
+hr3_stage1_model.
 
 Error budget
 ------------
@@ -399,14 +405,19 @@ receiver's Monte Carlo and the model's block benches simulate the same netlists,
 share the rule, and the population check above does not test it. The devices whose length
 mismatch sets a row are written as stripe groups: the LO driver's first-stage PMOS, which
 sets the switch turn-off (eight instances of 26 um at L = 0.2 um), and its second stage (two
-NMOS instances of 40 um, four PMOS of 32.5 um), which sets the turn-on and the gap. Every
-other device is one instance, which overstates its length mismatch: the LNA devices, the
-switches (whose stripes the extraction merges into one device each) and the first-stage
-NMOS of the driver. ``make stripes`` runs the model bench at the four corners with each LO
-driver device written as one instance of the same size and length.
+NMOS instances of 40 um, four PMOS of 32.5 um), which sets the turn-on and the gap; and the
+LNAs' common-gate, common-source and sink devices, which set the LNA pair's gain mismatch
+(two stripe groups each, which ``make extract`` writes apart again after merging the
+stripes). Every other device is one instance, which overstates its length mismatch: the
+switches (whose stripes the extraction merges into one device each), the first-stage NMOS
+of the driver and the small LNA and bias devices. With each LNA device one instance, the
+model bench read an LNA pair gain sigma of 1.69% and a first-stage HR3 of 32.9 dB at
+ff_cold, against 1.13% and 36.2 dB as written (QUOSIX design review, case 21). ``make
+stripes`` runs the model bench at the four corners with each LO driver device written as
+one instance of the same size and length.
 
 The two sides of the rule, HR3 of the worst output at the 1st percentile at 1.5 GHz, from
-the model bench runs named above and from ``make stripes`` on the same commit (model,
+``make test`` and ``make stripes`` in a clean clone of commit 3474141 (model,
 on the extracted core and the schematic driver):
 
 .. list-table::
@@ -419,16 +430,16 @@ on the extracted core and the schematic driver):
      - Turn-off / turn-on sigma, one instance each
    * - tt
      - 48.1 dB
-     - 41.8 dB
+     - 41.7 dB
      - 0.26 / 0.30 ps
      - 0.54 / 0.79 ps
    * - ss_cold
-     - 47.3 dB
-     - 42.9 dB
+     - 47.5 dB
+     - 43.1 dB
      - 0.26 / 0.36 ps
      - 0.47 / 0.95 ps
    * - ss_hot
-     - 47.1 dB
+     - 47.2 dB
      - 41.7 dB
      - 0.28 / 0.37 ps
      - 0.55 / 0.99 ps

@@ -23,11 +23,11 @@ gain mismatch leaves of the third harmonic in the first stage. The ADC is off-ch
 ## Results
 
 Every figure below comes from one `make test` (`.ci/run` in a fresh clone of commit
-bc5c8c7, with `HOME` empty), which runs `signoff run` on `signoff/core.toml` and on
+3474141, with `HOME` empty), which runs `signoff run` on `signoff/core.toml` and on
 `signoff/quosix.toml`. The core ended SIGNOFF PASS, and the receiver SIGNOFF OPEN with every
 row met and one planted fault's entry open, as listed in `signoff/pending` (see below).
-Every row but hr3_model and agreement reads as in the runs of f30067e and 7df715f, since
-only the model changed. The datasheet (`doc/datasheet.rst`) gives every row with its source
+That commit repaired the LNA bias (design review cases 21 to 23, `doc/failures.rst`) and
+added rows op_margin, cg_current and hr3_stage1_model. The datasheet (`doc/datasheet.rst`) gives every row with its source
 and the command that repeats it, and the main curves. The receiver's rows simulate the drawn core as extracted (C only,
 `make extract`) and the other blocks as schematic with estimated wire loads, at the four
 corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
@@ -38,35 +38,41 @@ Rows at fLO = 1 GHz unless stated.
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
 | function_tt: HR3, nominal devices | at least 40 dB | 113.7 dB | tt | extracted core |
-| function: HR3, nominal devices | at least 40 dB | 113.4 dB | ss_hot (113.7 to 118.6 dB elsewhere) | extracted core |
-| hr3: HR3, two fixed-seed mismatch samples | at least 40 dB | 57.2 dB | ss_hot, sample 2 (57.5 to 66.2 dB elsewhere) | extracted core |
-| hr3_model: HR3 at the 1st percentile of 1,000 drawn receivers, 0.5 to 1.5 GHz | at least 40 dB | 47.1 dB (95% bounds 46.0 to 47.6) | ss_hot, 1.5 GHz (47.3 to 49.5 dB elsewhere) | model on block Monte Carlo runs (extracted core) |
+| function: HR3, nominal devices | at least 40 dB | 113.0 dB | ss_hot (113.7 to 118.7 dB elsewhere) | extracted core |
+| hr3: HR3, two fixed-seed mismatch samples | at least 40 dB | 55.8 dB | ss_hot, sample 2 (56.5 to 64.1 dB elsewhere) | extracted core |
+| hr3_model: HR3 at the 1st percentile of 1,000 drawn receivers, 0.5 to 1.5 GHz | at least 40 dB | 47.2 dB (95% bounds 46.1 to 47.6) | ss_hot, 1.5 GHz (47.5 to 49.5 dB elsewhere) | model on block Monte Carlo runs (extracted core) |
 | gain: conversion gain, RF pins to summing outputs | at least 25 dB | 27.4 dB | ss_hot | extracted core |
-| nf: DSB noise figure at 4 MHz | at most 9 dB | 5.73 dB | ss_hot | estimate from .noise, extracted core |
+| nf: DSB noise figure at 4 MHz | at most 9 dB | 5.87 dB | ss_hot | estimate from .noise, extracted core |
 | blocker: desensitisation | at most 1 dB | 0.02 dB | ss_cold | extracted core |
-| power, with the LO drivers | at most 44 mW | 35.6 mW | tt | extracted core |
+| power, with the LO drivers | at most 44 mW | 35.7 mW (the LO sources deliver another 4.2 mW to the drivers' inputs) | tt | extracted core |
 | agreement: model gain against the transistor receiver, 0.5, 1 and 1.5 GHz | at most 1 dB | 0.56 dB | tt, 1.5 GHz (0.16 and 0.42 dB) | model and extracted core |
-| s11 (stretch), 0.5, 1 and 1.5 GHz | at most -10 dB | -8.2 dB, missed | ss_hot, 1.5 GHz | extracted core |
-| nf_typ (stretch) | at most 7 dB | 5.62 dB | tt | estimate from .noise, extracted core |
+| s11 (stretch), 0.5, 1 and 1.5 GHz | at most -10 dB | -8.2 dB, missed at 1.5 GHz at every corner | ss_hot, 1.5 GHz | extracted core |
+| nf_typ (stretch) | at most 7 dB | 5.66 dB | tt | estimate from .noise, extracted core |
 | pm_bb1_dm | at least 45 deg | 79.8 deg | ff_cold | extracted core |
 | pm_bb1_cm | at least 45 deg | 76.4 deg | ff_cold | extracted core |
 | pm_sum_dm | at least 45 deg | 59.4 deg | ff_cold | extracted core |
-| pm_sum_cm | at least 45 deg | 72.9 deg | ff_cold | extracted core |
-| pm_lna_cm | at least 45 deg | 61.3 deg | ff_cold | extracted core |
-| gm_lna: Ca/Cb loop gain margin | at least 6 dB | 21.9 dB | ff_cold | extracted core |
-| startup: CM error 2 us after a 1 us ramp | at most 20 mV | 6.5 mV | ss_cold | extracted core |
-| startup_iref_late (own row) | at most 20 mV | 6.5 mV | ss_cold | extracted core |
-| startup_outputs_high (own row) | at most 20 mV | 6.5 mV | ss_cold | extracted core |
+| pm_sum_cm | at least 45 deg | 73.1 deg | ff_cold | extracted core |
+| pm_lna_cm | at least 45 deg | 59.8 deg | ff_cold | extracted core |
+| gm_lna: Ca/Cb loop gain margin | at least 6 dB | 22.2 dB | ff_cold | extracted core |
+| startup: CM error 2 us after a 1 us ramp | at most 20 mV | 2.9 mV | ss_hot | extracted core |
+| startup_iref_late (own row) | at most 20 mV | 2.9 mV | ss_hot | extracted core |
+| startup_outputs_high (own row) | at most 20 mV | 2.9 mV | ss_hot | extracted core |
 | phase_map (own row): departure from the plan's phase map | at most 0.1 path | 0.004 | ss_cold | extracted core |
 | lodrv_turnoff (own row): switch turn-off sigma, 1.5 GHz | at most 0.3 ps | 0.256 ps | ss_cold, sample 1 | schematic driver, extracted LO line load |
 | lodrv_gap (own row): gap to the next phase less four sigma, 1.5 GHz | at least 0 ps | 2.30 ps | ff_cold, sample 2 | schematic driver, extracted LO line load |
-| gm_a (`signoff/core.toml`): core into BB1 A, lo1p high | at least 10.1 mS | 16.9 mS | ss_hot | extracted core |
+| op_margin (own row): smallest Vds - Vdsat of every LNA, OTA and bias MOS, LO low | at least 50 mV | 54.7 mV (xmncs, the CS reference's mirror) | ss_hot (70.5 to 109.5 mV elsewhere) | extracted core |
+| cg_current (own row): common-gate current against 400 uA, LO low | at most 10% | 7.3% (371 uA) | ss_cold (379, 401 and 424 uA at ss_hot, tt, ff_cold) | extracted core |
+| hr3_stage1_model (own row): first-stage HR3 at the 1st percentile, 0.5 to 1.5 GHz | at least 30 dB | 36.2 dB | ff_cold (37.5 to 39.3 dB elsewhere) | model on block Monte Carlo runs (extracted core) |
+| gm_a (`signoff/core.toml`): core into BB1 A, lo1p high | at least 10.1 mS | 17.0 mS | ss_hot | extracted core |
 
 The two samples of row hr3 at each corner are samples, not a margin: they land near the
 middle of the mismatch population, and row hr3_model judges the population. Its worst
 figure is at 1.5 GHz at every corner, set by the LO drivers' turn-off timing (0.22 to
-0.28 ps per path). The LNA pair's gain mismatch of 2.9 to 4.0% at 3fLO leaves the first
-stage at 25 to 29 dB at the 1st percentile, and the summing stage cancels it. Against 20
+0.28 ps per path). The LNA pair's gain mismatch at 3fLO of 0.63 to 1.13% (2.9 to 4.0%
+before the bias repair) leaves the first stage at 36.2 to 39.3 dB at the 1st percentile (25
+to 29 dB before), and the summing stage cancels it; with each LNA device written as one
+instance in place of its two stripe groups it reads 1.69% and 32.9 dB at ff_cold (design
+review case 21). Against 20
 transistor receivers of its own (`make montecarlo`: receive samples on the extracted core
 run with the target's commands on 61fd5b8, model runs on fd0765e), the model's median lies
 inside the transistors' interval at tt and 1 GHz (59.4 dB against 59.9 dB) and 1.8 dB under
@@ -75,20 +81,26 @@ edge moved it misses the 1 dB asked (`make modelcheck` on fd0765e, extracted cor
 the model). Both stand in `signoff/pending`, and `doc/model.rst` gives the model, its error
 budget and both checks. Under the other side of the stripe-group rule, with every driver
 device as one instance, the model reads hr3_model of 41.7 to 43.2 dB (`make stripes` on
-fd0765e, model on the extracted core and the schematic driver).
+3474141, model on the extracted core and the schematic driver).
 
 The nominal HR3 reads 113 to 119 dB at every corner. At that level it shows the
 integration rather than the circuit (gear reads it lower at tt), but it is clear of the
 rows by far, and the mismatch samples read within 0.1 dB of gear. CPU time below gives the
 gear figures and those of the commit before.
 
-Other figures of the same runs: gain 29.7 dB at tt (27.4 to 31.6 dB over the corners),
-first-stage HR3 (at the BB1 outputs) 33 to 46 dB, output phase error at most 0.68 degrees,
-supply power 43.6 mW at ff_cold (44.1 mW in one mismatch sample there; the power row is at
-tt), s11 of -13.6, -11.2 and -9.1 dB at 0.5, 1 and 1.5 GHz at tt, and the noise factor at
-tt split as source 1.03, LNA common-source inverters 1.65, common-gate devices 0.27, DC
-returns 0.16, switches 0.08 and baseband stages 0.43. The core
-alone (`signoff/core.toml`) passes DRC and LVS and reads gm_a of 16.9 to 24.0 mS.
+Other figures of the same runs: gain 29.7 dB at tt (27.4 to 31.5 dB over the corners),
+first-stage HR3 (at the BB1 outputs) 41.1 to 54.2 dB, output phase error at most 0.51
+degrees, supply power 43.6 mW at ff_cold (the power row is at tt), power that the six LO
+sources deliver to the drivers' inputs (C V^2 f of those inputs, which an on-chip LO
+generator would pay from vdd) 4.22 mW at tt, 3.11 to 3.15 mW at the slow corners and
+5.51 mW at ff_cold at 1 GHz, s11 of -13.5, -11.1 and -9.0 dB at 0.5, 1 and 1.5 GHz at tt,
+and the noise factor at tt split as source 1.03, LNA common-source inverters 1.68,
+common-gate devices 0.28, DC returns 0.16, switches 0.08 and baseband stages 0.44. The
+operating point (`op` bench) puts the common-gate current at 371 to 424 uA and the
+smallest saturation margins at 54.7 mV in the bias block (xmncs, ss_hot), 63.5 mV in the
+OTAs (BB1 A's input device, ss_hot) and 70.5 mV in the LNAs (a CMFB tail, ss_cold), each
+device named in the bench's log. The core alone (`signoff/core.toml`) passes DRC and LVS and
+reads gm_a of 17.0 to 24.0 mS.
 
 The same run plants three faults, one of them in two entries. The patch
 `tests/faults/mixer_wrong_phase.patch` moves mixer mx_b1 onto the third LO phase pair in the
@@ -96,7 +108,7 @@ schematic and the drawn core alike, and row phase_map fails with it.
 `tests/faults/lodrv_one_instance.patch` writes the LO driver's first-stage PMOS as one
 instance with m=8 at L = 0.13 um, so its eight stripe groups share one length draw: the
 turn-off sigma grows to about 0.6 ps, and row lodrv_turnoff fails with it. Row hr3_model
-falls by 6 to 8 dB with it but stays over its limit (40.5 dB at tt and 40.3 dB at ss_hot
+falls by 6 to 8 dB with it but stays over its limit (40.6 dB at tt and 40.3 dB at ss_hot
 with the model as fixed, where the first model read 39.2 and 38.9 dB), so that entry stands
 in `signoff/pending` as a listed miss. `tests/faults/core_wrong_phase_gate.patch` straps one
 switch gate of mixer b1 to the neighbouring phase's LO line in the layout alone, and LVS
@@ -296,6 +308,7 @@ taken (`doc/failures.rst`).
 | 7df715f, the same benches (tests and documents changed), machine to itself | 41 min 39 s | 297 |
 | bc5c8c7, the model with its per-path deck and the driver fault's second entry, machine to itself | 52 min 41 s | 324 |
 | 5dce3ff, the same benches (a parameter renamed, a test added), machine to itself | 47 min 48 s | 308 |
+| 3474141, the LNA bias repair with the operating-point bench, machine to itself | 51 min 7 s | 327 |
 
 The runs of bc5c8c7 and 5dce3ff read every figure of both values.csv files the same. They
 took 9% and 4% more CPU than the run of 7df715f, and 27% and 21% more than that of f30067e,
