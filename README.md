@@ -74,11 +74,12 @@ to 29 dB before), and the summing stage cancels it; with each LNA device written
 instance in place of its two stripe groups it reads 1.69% and 32.9 dB at ff_cold (design
 review case 21). Against 20
 transistor receivers of its own (`make montecarlo`: receive samples on the extracted core
-run with the target's commands on 61fd5b8, model runs on fd0765e), the model's median lies
+run with the target's commands on 61fd5b8, model runs on fd0765e, both before the LNA bias
+repair and not rerun since), the model's median lies
 inside the transistors' interval at tt and 1 GHz (59.4 dB against 59.9 dB) and 1.8 dB under
 it, on the safe side, at ss_cold and 1.5 GHz (55.5 dB against 57.7 dB). With one LO pulse
 edge moved it misses the 1 dB asked (`make modelcheck` on fd0765e, extracted core against
-the model). Both stand in `signoff/pending`, and `doc/model.rst` gives the model, its error
+the model, before the bias repair). Both stand in `signoff/pending`, and `doc/model.rst` gives the model, its error
 budget and both checks. Under the other side of the stripe-group rule, with every driver
 device as one instance, the model reads hr3_model of 41.7 to 43.2 dB (`make stripes` on
 3474141, model on the extracted core and the schematic driver).
@@ -309,6 +310,7 @@ taken (`doc/failures.rst`).
 | bc5c8c7, the model with its per-path deck and the driver fault's second entry, machine to itself | 52 min 41 s | 324 |
 | 5dce3ff, the same benches (a parameter renamed, a test added), machine to itself | 47 min 48 s | 308 |
 | 3474141, the LNA bias repair with the operating-point bench, machine to itself | 51 min 7 s | 327 |
+| c8241ba, the same benches (documents changed), machine to itself | 49 min 57 s | 320 |
 
 The runs of bc5c8c7 and 5dce3ff read every figure of both values.csv files the same. They
 took 9% and 4% more CPU than the run of 7df715f, and 27% and 21% more than that of f30067e,
