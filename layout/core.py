@@ -765,10 +765,10 @@ def draw_core():
         bottom = QUAD_Y + JOIN_Y[net[-1]]
         frame.rect("TopMetal2", min(xs) - 1.5, bottom, max(xs) + 1.5, bottom + JOIN_WIDTH, net)
 
-    # port labels, on the middle of each shared track and on the left end of each bias track
+    # port labels, on the middle of each track that the two LNAs share
     for net in ("vdd", "vss", "rfp", "rfn", "ref025", "ref06", "ibcs", "ibfd"):
         left, right = info["extent"][net]
-        x = (left + right) / 2 if net in SHARED else left + 0.3
+        x = (left + right) / 2
         y = LNA_Y + tracks[net][0]
         frame.rect("Metal3", x - 0.2, y - tracks[net][1] / 2, x + 0.2, y + tracks[net][1] / 2)
         label(top, "Metal3", x, y, net)

@@ -261,13 +261,14 @@ def receive_figures(folder):
     time = column(fund, "time", files["fund"])
     supply = column(fund, "i(vdd)", files["fund"])
     inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
-    current = -np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    span = time[inside][-1] - time[inside][0]
+    current = -np.trapezoid(supply[inside], time[inside]) / span
     figures["power_mw"] = current * vdd * 1e3
     # what the six LO sources deliver to the drivers' inputs through their 50 ohm, C V^2 f
     # of those inputs: a generator on the chip that drives them pays the same from vdd
     delivered = sum(-column(fund, f"v(s{phase})", files["fund"]) * column(fund, f"i(vlo{phase})", files["fund"])
                     for phase in LO_PHASES)
-    figures["lo_power_mw"] = np.trapezoid(delivered[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3
+    figures["lo_power_mw"] = np.trapezoid(delivered[inside], time[inside]) / span * 1e3
     figures["source_v"] = source
     for name in OUTPUTS:
         figures[f"gain_{name}_db"] = gains[name]

@@ -105,8 +105,6 @@ def instances_of(lines, parent, child):
     return found
 
 
-
-
 def subckts(lines):
     """{name: (ports, body lines)} of every subcircuit in the logical lines."""
     found = {}
@@ -123,15 +121,18 @@ def subckts(lines):
     return found
 
 
-def leaf_devices(lines, cell, path=(), nets=None):
+def leaf_devices(lines, cell):
     """Every instance under `cell` whose model is no subcircuit of the lines, as
     (instance path, model, nodes, parameters). A net inside an instance is named by the
     instance path and the net joined with '_', as the extraction names them."""
     cells = subckts(lines)
     if cell not in cells:
         raise NetlistError(f"no subcircuit {cell}")
+    return _leaves(cells, cell, (), {})
+
+
+def _leaves(cells, cell, path, nets):
     ports, body = cells[cell]
-    nets = nets or {}
     devices = []
     for line in body:
         tokens = line.split()
@@ -152,7 +153,7 @@ def leaf_devices(lines, cell, path=(), nets=None):
             inner = cells[model][0]
             if len(inner) != len(nodes):
                 raise NetlistError(f"{'.'.join(here)}: {len(nodes)} nodes for the {len(inner)} ports of {model}")
-            devices += leaf_devices(lines, model, here, dict(zip(inner, nodes)))
+            devices += _leaves(cells, model, here, dict(zip(inner, nodes)))
         else:
             parameters = dict(token.split("=", 1) for token in tokens if "=" in token)
             devices.append((here, model, nodes, parameters))

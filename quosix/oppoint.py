@@ -22,7 +22,7 @@ CG_DESIGN_A = 400e-6        # each common-gate device, by the LNA's match (quosi
 # currents add
 CG_DEVICE = re.compile(r"^(.*xmcg[pn])\d*$")
 PARAMETERS = ("vsat", "vds", "vdss", "ids")
-MOS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "n"}    # the kit's wrappers hold one N device
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}    # the kit's wrappers, each holding one N device
 
 
 def judged_devices(text):
