@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff cputime datasheet modelcheck montecarlo stripes clean
+.PHONY: all test pytest signoff cputime datasheet modelcheck montecarlo stripes logen-corners clean
 
 # the receiver at tt, nominal devices
 all: extract
@@ -14,13 +14,20 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole. SIGNOFF OPEN passes here because each open item stands
-# in signoff/pending with its reason, and the list is printed after the runs.
+# Every configuration runs whole, all at once: the LO generator's configuration holds long
+# block runs that would otherwise follow the receiver's. SIGNOFF OPEN passes here because
+# each open item stands in signoff/pending with its reason, and the list is printed after
+# the runs.
 signoff: extract
-	@mkdir -p build; status=0; \
+	@mkdir -p build; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
-	  signoff run $$config 2>&1 | tee $$log; \
+	  signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid; done; \
+	for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  echo "== $$config"; cat $$log; \
 	  verdict=$$(tail -n 1 $$log); \
 	  case "$$verdict" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
@@ -113,6 +120,22 @@ stripes: extract
 	$(PYTHON) -m quosix.stripes circuits/quosix_lodrv.sp build/stripes/tree/circuits/quosix_lodrv.sp
 	cd build/stripes/tree && signoff sim signoff/quosix.toml model --corner tt,ss_cold,ss_hot,ff_cold -j 4 \
 	  --out ../model | tee ../model.log
+
+# The receiver with its LO generator at the corners that CI leaves out (row function_g runs
+# at tt there): the receive_g bench at fLO = 1 GHz at ss_cold, ss_hot and ff_cold, and at the
+# top of the band (fLO = 1.5 GHz, clock 4.5 GHz) at ss_cold and ss_hot. Outside CI; the
+# figures are recorded in doc/logen.rst, failures too.
+logen-corners: extract
+	rm -rf build/logen-corners && mkdir -p build/logen-corners
+	@status=0; pids=""; \
+	for point in ss_cold:1e9 ss_hot:1e9 ff_cold:1e9 ss_cold:1.5e9 ss_hot:1.5e9; do \
+	  corner=$${point%%:*}; flo=$${point#*:}; name=$${corner}_$$flo; \
+	  signoff sim signoff/logen.toml receive_g --corner $$corner --at flo=$$flo \
+	    --out build/logen-corners/$$name > build/logen-corners/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in build/logen-corners/*.log; do echo "== $$log"; grep -E "receive_g|row|error" $$log; done; \
+	exit $$status
 
 # The datasheet's plots and row tables in doc/, from the runs that make test left in build/signoff
 # and those of make stripes

@@ -7,8 +7,9 @@ receiver was then reviewed as netlists, with its LO driver bench rerun at ss_col
 to 16), the signed-off receiver once more (cases 19, 20 and 24), its faster transients and
 the model against the receiver's own Monte Carlo (cases 25, 33 and 34), and its bias (cases
 21 to 23 and 26). This table keeps each case that held, what was changed, and the run that
-now covers it. Cases 27 to 32 concern the variants, which are not built yet. Commands are run
-from the project root.
+now covers it. Cases 27, 28, 31 and 32 concern the LO generator variant, whose first cut
+leaves cases 27 and 28 open; cases 29 and 30 concern the third-order baseband, which is
+not built yet. Commands are run from the project root.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +288,49 @@ from the project root.
        power, 3.11 to 5.51 mW over the corners (``make test`` on 3474141). The power row
        keeps judging the supply alone; the README and the datasheet give both.
      - Receive bench, figure lo_power_mw (no row)
+   * - 27
+     - A NAND2 slicer as large as today's first stage puts at least 0.4 pF of gate on each
+       clock phase's input, and six of them at 3 GHz draw at least 10.4 mW, which takes the
+       receiver over 44 mW before the buffers and divider.
+     - blocks power_g
+     - Not met in this first cut. The slicer is a clocked inverter ahead of today's driver,
+       so the driver's large input switches once per LO period, but that input (about
+       0.5 pF) must still be switched by clock-timed devices within a half period: the
+       turn-off row sets the clock NMOS at 80 um and the rise sets the clocked PMOS at
+       120 um, about 0.28 pF of clock gate per slicer (``signoff sim signoff/logen.toml
+       slicer --corner tt --at fck=3e9``, clock_cap_ff). A small gate with a taper did not
+       pass a 111 ps pulse at ss_cold (``doc/failures.rst``). power_g reads 68.9 mW at tt.
+     - Row power_g (receive_g bench); the power split in ``doc/logen.rst``
+   * - 28
+     - The kit's FO4 is 57 ps at typical and 90 ps at the slow corner. A clocked-CMOS latch
+       settles a select line in about 1.9 FO4 against an 81 ps window at 4.5 GHz, and a CMOS
+       ring's loop needs 3 to 4 FO4 against a 222 ps period.
+     - blocks the top of the band
+     - The divider is current-mode with the NOR merged into master 0; the select paths
+       were budgeted in FO4 at the slow corner before sizing (``doc/logen.rst``, Timing
+       budget). The ring's loop closes, but the select path (latch, converter, buffers) does
+       not close within the half period, and the clock buffer's trip-point inverters do not
+       follow a 4.5 GHz clock at ss. With ck held behind the divider's clock by four slow
+       inverters the generator counts in order at tt with a 3 GHz clock, but not at
+       ff_cold with 1.5 GHz, where the select lines lead by more than a half period.
+     - Rows divider_top (not met, ``signoff/pending``) and divider_bottom
+   * - 31
+     - The variants add 18 to 20 whole-receiver transients, 140 to 155 CPU minutes, against
+       the 60 budgeted.
+     - blocks the CPU budget
+     - The variant's whole-receiver row runs at tt in CI (two transients) and at the other
+       corners in ``make logen-corners`` (not run for this first cut, ``doc/logen.rst``); its
+       block rows run at every corner. The block benches themselves cost more than planned (50-copy slicer
+       runs, eight generators in the recovery bench, the model bench on the slicer chain at
+       four corners).
+     - CPU per run, recorded in the README (CPU time)
+   * - 32
+     - The planted fault "NOR taken from q1 and q2" makes a divide-by-5 from every state, so
+       every row sees it.
+     - minor
+     - The fault is the ring without its self-correcting term (D0 = q2), which counts from
+       a one-hot start and stays in 000, 111 or a two-hot cycle otherwise.
+     - Fault entry ring_no_correction on row recovery_periods (``signoff/logen.toml``)
    * - 33
      - The model's lower tail was too heavy against a Monte Carlo of the whole transistor
        receiver, most at ss_cold and 1.5 GHz, where its median sat about 7 dB under the

@@ -442,3 +442,130 @@ part at 1.5 GHz barely moved (71.5 against 69.6 ohm) while the input grew more c
 against -13.5 dB. The real part is set by the
 loading of the LNA outputs more than by the CG devices. Not taken; the row stays open in
 `signoff/pending`.
+
+Slicer as a NOR of the clock and the inverted select
+----------------------------------------------------
+The first slicer was a NOR2 of the clock and the inverted select line, with a 20 um clock
+NMOS and 40 um clock and select PMOS in series. At ss_cold with the clock at 4.5 GHz its
+output stayed under 0.1 V: the select inverter took about 60 ps, and the series PMOS pair
+gave about 1.5 mA into the driver's 0.5 pF input, so the 111 ps pulse never formed.
+Fix: the select line feeds the clocked PMOS's source through a buffer in the slicer (see
+below), so the pull-up is one clocked device and a header.
+
+A small slicer gate and a tapered buffer
+----------------------------------------
+A small NOR followed by two inverters with a fan-out of about three took 50 to 65 ps per
+stage at ss_cold, where the switching threshold is about 0.6 V of a 1.08 V supply, and the
+111 ps pulse died inside the chain (0.26 to 0.32 V at its end). The taper would also have
+put about 0.5 pF per slicer at fLO, so it saves no power.
+Fix: none at this size. The pulse must be formed by devices that switch the driver's input
+directly, so the clocked stage drives the driver.
+
+A wide select PMOS in the NOR
+-----------------------------
+With the NOR's select PMOS at 200 to 320 um, the inverted select line took over 100 ps to
+rise after sel fell, and the next clock half that the slicer passes put a 0.3 to 0.48 V
+pulse on its output.
+Fix: the clocked PMOS takes its source from a node that the select buffer also pulls low,
+so the source falls with sel.
+
+Turn-off skew of a 40 um clock NMOS
+-----------------------------------
+With the clock NMOS at 40 um (40 groups) the turn-off sigma was 0.470 and 0.385 ps
+(samples 1 and 2, ss_cold, 4.5 GHz) against the row's 0.3 ps. The slicer's own fall took
+47 ps and its skew 0.19 to 0.26 ps.
+Fix: 80 um, which halves the fall into the driver's input.
+
+The select line as the clocked PMOS's supply
+--------------------------------------------
+A slicer whose clocked PMOS takes its source from the select line itself met both timing
+rows at ss_cold and ff_cold with an ideal select source (0.269 and 0.241 ps, gap less four
+sigma 2.5 ps at ff_cold), but the select line then carries the driver's input charge: 10
+ohm in series with it stopped every pulse at ss_cold and 4.5 GHz, and a converter output
+of that strength would itself draw more than the generator's budget.
+Fix: the slicer holds its own header (240 um PMOS) driven by a select inverter, so the
+select line sees a 36 um gate.
+
+Slicer header at the slow corner
+--------------------------------
+With its own 240 um header the slicer meets the timing rows at tt with a 3 GHz clock, but
+at ss_cold with the clock at 4.5 GHz no switch reaches its threshold, even with the select
+line rising on the clock edge before the opening one (select delay 0) and with the header
+and clocked PMOS widened to 480 and 160 um: the select inverter, the header and the series
+clocked PMOS do not charge the driver's input within the 111 ps half period.
+Fix: none yet. The slicer_turnoff row stands in signoff/pending.
+
+Trip-point inverters in the clock buffer at ss
+----------------------------------------------
+At 1.08 V and -40 C a self-biased inverter at its trip point carries only about 2 uA per
+um (both thresholds near 0.52 V), and its gain at 4.5 GHz is 0.37, so ck does not follow
+the pins above about 1.5 GHz at ss_cold or ss_hot. Three AC-coupled self-biased stages work
+at tt and ff_cold. A CML preamplifier ahead of them gave a gain of 1.4 at 1.08 V, and a
+mirror-loaded converter in the clock path gave fast falls and slow rises, so neither was
+kept.
+Fix: none yet. The divider rows at the top of the band stand in signoff/pending.
+
+Keepers in the clock buffer
+---------------------------
+Cross-coupled keepers at a quarter of the second stage latched the two sides, and ck
+stuck. Fix: the keepers sit later in the taper at a twentieth of their stage.
+
+Clock taper of fan-out four
+---------------------------
+A taper of fan-out four to five to the slicers reached only 0.46 to 1.23 V on ck at tt
+with the clock at 4.5 GHz, because its edges took about the half period.
+Fix: a taper of fan-out two to three.
+
+Latches at 2 um
+---------------
+CML pairs of 2 um ran at about 0.2 V of overdrive, steered only 71% of the tail and barely
+regenerated. Fix: 4 um pairs, 1.2 kohm loads and 300 uA tails; at ss_hot the ring still
+settles in 000 with 0.09 V of swing from ideal clocks, which is not fixed yet.
+
+NOR reference below the low level
+---------------------------------
+A replica half-tail that did not match the tails' ratio put the NOR's reference below the
+latch's low level, and the ring stuck at 000. Fix: the replica carries exactly half a tail
+through a copy of the load.
+
+Slow converters
+---------------
+The first converters (1 um pair, 2 um mirror, 50 uA) added 150 to 230 ps. Fix: 400 uA and
+a 12 um mirror, 52 ps at tt.
+
+Select lines one period late
+----------------------------
+The select path (latch, converter, its two inverters and the slicer's select inverter and
+header) takes about 190 ps at tt, so with ck and the divider's clock from one point each
+select line rose after the clock edge that should open its slicer, even at tt with the
+clock at 3 GHz, and the drivers barely switched.
+Fix, in part: ck and ckb pass four slow inverters more than the divider's clock, so the
+select lines lead the slicers' edges (see Slicer clock delay for what that leaves).
+
+Recovery states lost at start-up
+--------------------------------
+The recovery bench sets each ring state by initial conditions on the latches, but the
+AC-coupled clock buffer needs about 1 ns before ck follows the pins (2 ns from a pulse that
+starts at one level; a trapezoid from its 0 V mean halves it), and in that time the correct
+ring scrambles most start states: at tt only 000, 001 and 010 are still seen at the first
+regular clock period. With the fault (no self-correcting term) the states survive, because
+the ring is then a shift register.
+Fix: none yet. The states must be forced until the clock runs, and released on a clock
+edge.
+
+Slicer clock delay
+------------------
+Four slow inverters (L = 0.26 um, the last into the taper's 56 um stage) put ck 300 ps or
+more behind the divider's clock at tt: the select lines then rise 290 to 320 ps before the
+clock edge that opens their slicer and fall 24 to 38 ps after it, so each header turns
+off while its slicer's output is still rising. The generator counts in order at tt with a
+3 GHz clock, but the pulses on the switch gates are 69 to 100 ps wide and their
+boundaries sit up to 20 ps from their sixth of the period, and the receiver's HR3 reads
+25.8 dB. At ff_cold with a 1.5 GHz clock the select lines lead by more than the half period
+and the divider bench counts 184 pulse errors. Two slow inverters moved the select rises
+to 91 to 226 ps before the opening edge, but the slow stages also pulled ck's duty to 64%
+and the master with the NOR input arrived 75 ps after the others, so lo1p's pulse was 30 ps
+wide.
+Fix: none yet. The six select paths differ by up to 135 ps, which one clock delay cannot
+centre within a half period; the select lines must be retimed next to the slicers, or the
+latches' outputs matched.

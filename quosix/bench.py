@@ -70,14 +70,27 @@ def deck_head(title, header):
     return [title, f".include {header}", ".csparam vddval={vdd}"]
 
 
-def fixture(lo):
-    """The receiver's testbench without its includes, followed by the LO sources of
-    benches/LO (lo_run.inc or lo_static.inc)."""
+BENCH_INCLUDE = re.compile(r"^\.include\s+\$ROOT/benches/(\S+)\s*$", re.I)
+
+
+def bench_lines(name):
+    """A file of benches/ with the testbench files that it includes written in place, and
+    its includes of cells left out (the command benches supply their cells themselves)."""
     lines = []
-    for name in ("fixture_rx.inc", lo):
-        with open(os.path.join(ROOT, "benches", name)) as handle:
-            lines += [line for line in handle.read().split("\n") if not line.lower().startswith(".include")]
+    with open(os.path.join(ROOT, "benches", name)) as handle:
+        for line in handle.read().split("\n"):
+            nested = BENCH_INCLUDE.match(line)
+            if nested:
+                lines += bench_lines(nested[1])
+            elif not line.lower().startswith(".include"):
+                lines.append(line)
     return lines
+
+
+def fixture(lo):
+    """The receiver's testbench without its cells, followed by the LO sources of
+    benches/LO (lo_run.inc or lo_static.inc)."""
+    return bench_lines("fixture_rx.inc") + bench_lines(lo)
 
 
 def static_fixture():

@@ -7,6 +7,9 @@ place of the plain ones; the agreement bench runs one copy on the plain header.
 - lodrv: benches/lodrv.sp as it is (50 drivers, each on one mixer quad and the core's LO
   line, fLO = 1.5 GHz). It writes lodrv_edges.txt: every switch's turn-on and turn-off
   instant from the 50% points of its LO pulse, at the corner's own switch threshold.
+  For the LO generator variant, benches/slicer.sp in its place (50 slicers, each ahead of a
+  driver, the clock at 4.5 GHz) writes slicer_edges.txt in the same form, timed from the
+  clock edges.
 - core: copies of the drawn core, each with its own bias block and its three BB1 stages,
   fed from 2 x 50 ohm, with one LO phase held high at a time. AC at the model's LO
   frequencies and at three times each gives every mixer path's current into its BB1 per
@@ -108,15 +111,20 @@ def read_sweep(path, frequencies, columns):
 # LO driver
 
 LODRV_COPIES = 50
+# the LO chains whose switch instants the model draws from: benches/NAME.sp, writing NAME_edges.txt
+CHAINS = ("lodrv", "slicer")
 
 
-def lodrv_deck(header, cells, copies=LODRV_COPIES):
-    """benches/lodrv.sp on the given header and cells, its own includes resolved.
+def lodrv_deck(header, cells, copies=LODRV_COPIES, chain="lodrv"):
+    """benches/CHAIN.sp (the LO driver's bench, or the slicer's with the driver behind it) on
+    the given header and cells, its own includes resolved.
 
     With fewer copies (nominal devices, where every copy is the same), the copies past that
     number are left out.
     """
-    with open(os.path.join(ROOT, "benches", "lodrv.sp")) as handle:
+    if chain not in CHAINS:
+        raise BenchError(f"no LO chain {chain!r}; known: {', '.join(CHAINS)}")
+    with open(os.path.join(ROOT, "benches", f"{chain}.sp")) as handle:
         body = handle.read().split("\n")
     lines = [body[0], f".include {header}", f".include {cells}"]
     kept, counted = 0, 0
@@ -131,7 +139,7 @@ def lodrv_deck(header, cells, copies=LODRV_COPIES):
             counted += 1
         lines.append(line.replace("$ROOT", ROOT))
     if kept != copies or counted != 1:
-        raise BenchError(f"benches/lodrv.sp does not hold {LODRV_COPIES} copies xc1 ... as the model expects")
+        raise BenchError(f"benches/{chain}.sp does not hold {LODRV_COPIES} copies xc1 ... as the model expects")
     return lines
 
 

@@ -191,7 +191,7 @@ def phase_error(first, second, expected_deg):
 WINDOW = (40e-9, 140e-9)
 OFFSET = 10e6
 OUTPUTS = ("out1", "out2", "out3")
-STAGE1 = ("xrx.va", "xrx.vb", "xrx.vc")
+STAGE1 = ("va", "vb", "vc")          # the first stages' outputs inside quosix_rx
 
 # Phase of each output relative to out1, for an RF tone above fLO. BB1 B's phases come
 # T/6 after BB1 A's, so VB leads VA by 60 degrees, and out2 and out3 lead out1 by 60
@@ -234,7 +234,11 @@ def baseband_tone(data, node, flo, path):
     return settled_tone(*differential(data, node, path), OFFSET, *WINDOW, 1 / flo)
 
 
-def receive_figures(folder):
+def receive_figures(folder, receiver="xrx.", lo_sources=True):
+    """Figures of the receive bench; receiver is the path to the quosix_rx instance, and
+    lo_sources says that the bench drives the LO drivers from six sources whose power is
+    printed beside the supply's."""
+    stage1 = tuple(receiver + name for name in STAGE1)
     params = read_params(os.path.join(folder, "receive_params.txt"))
     flo = params["flo"]
     vdd = params["vdd"]
@@ -244,8 +248,8 @@ def receive_figures(folder):
     third = read_wrdata(files["third"])
 
     rf_fund = rf_tone(fund, flo + OFFSET, files["fund"])
-    out_fund = {name: baseband_tone(fund, name, flo, files["fund"]) for name in OUTPUTS + STAGE1}
-    out_third = {name: baseband_tone(third, name, flo, files["third"]) for name in OUTPUTS + STAGE1}
+    out_fund = {name: baseband_tone(fund, name, flo, files["fund"]) for name in OUTPUTS + stage1}
+    out_third = {name: baseband_tone(third, name, flo, files["third"]) for name in OUTPUTS + stage1}
 
     figures = {}
     gains = {name: db(abs(out_fund[name]) / abs(rf_fund)) for name in OUTPUTS}
@@ -253,7 +257,7 @@ def receive_figures(folder):
     # both tones have the same available power, so HR3 is the ratio of the outputs
     hr3 = {name: db(abs(out_fund[name]) / abs(out_third[name])) for name in OUTPUTS}
     figures["hr3_db"] = worst(hr3, "min")[1]
-    hr3_stage1 = {name: db(abs(out_fund[name]) / abs(out_third[name])) for name in STAGE1}
+    hr3_stage1 = {name: db(abs(out_fund[name]) / abs(out_third[name])) for name in stage1}
     figures["hr3_stage1_db"] = worst(hr3_stage1, "min")[1]
     errors = {name: abs(phase_error(out_fund["out1"], out_fund[name], expected))
               for name, expected in EXPECTED_PHASE.items()}
@@ -264,11 +268,12 @@ def receive_figures(folder):
     span = time[inside][-1] - time[inside][0]
     current = -np.trapezoid(supply[inside], time[inside]) / span
     figures["power_mw"] = current * vdd * 1e3
-    # what the six LO sources deliver to the drivers' inputs through their 50 ohm, C V^2 f
-    # of those inputs: a generator on the chip that drives them pays the same from vdd
-    delivered = sum(-column(fund, f"v(s{phase})", files["fund"]) * column(fund, f"i(vlo{phase})", files["fund"])
-                    for phase in LO_PHASES)
-    figures["lo_power_mw"] = np.trapezoid(delivered[inside], time[inside]) / span * 1e3
+    if lo_sources:
+        # what the six LO sources deliver to the drivers' inputs through their 50 ohm, C V^2 f
+        # of those inputs: a generator on the chip that drives them pays the same from vdd
+        delivered = sum(-column(fund, f"v(s{phase})", files["fund"]) * column(fund, f"i(vlo{phase})", files["fund"])
+                        for phase in LO_PHASES)
+        figures["lo_power_mw"] = np.trapezoid(delivered[inside], time[inside]) / span * 1e3
     figures["source_v"] = source
     for name in OUTPUTS:
         figures[f"gain_{name}_db"] = gains[name]
@@ -347,7 +352,12 @@ def phase_map_figures(folder):
     return {"phase_map_error": error, "path_mv": abs(unit) * 1e3}
 
 
-FIGURES = {"receive": receive_figures, "blocker": blocker_figures, "s11": s11_figures, "phases": phase_map_figures}
+def receive_generator_figures(folder):
+    """The receive bench of the LO generator variant, whose quosix_rx sits in quosix_rxg."""
+    return receive_figures(folder, receiver="xrx.xrx.", lo_sources=False)
+
+
+FIGURES = {"receive": receive_figures, "receive_g": receive_generator_figures, "blocker": blocker_figures, "s11": s11_figures, "phases": phase_map_figures}
 
 
 def main(argv):

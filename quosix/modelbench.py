@@ -95,8 +95,8 @@ def batches(copies):
     return [min(BATCH, copies - start) for start in range(0, copies, BATCH)]
 
 
-def measure_blocks(folder, header, cells, copies, drawn=True, shares=True, split=True):
-    """Run the block decks and fit the model's Blocks. copies: (lodrv, core, baseband).
+def measure_blocks(folder, header, cells, copies, drawn=True, shares=True, split=True, chain="lodrv"):
+    """Run the block decks and fit the model's Blocks. copies: (LO chain, core, baseband).
 
     With drawn set, header is the corner's own and the decks draw mismatch from the kit's
     mismatch sections, each batch with a seed of its own; otherwise every device is nominal.
@@ -105,8 +105,8 @@ def measure_blocks(folder, header, cells, copies, drawn=True, shares=True, split
     well, it also gives how a path's own error splits between it and the next path.
     """
     lodrv_header = blocks.mismatch_header(header, folder) if drawn else header
-    bench.run_ngspice(folder, "lodrv", blocks.lodrv_deck(lodrv_header, cells, copies[0]))
-    edges = blocks.read_edges(os.path.join(folder, "lodrv_edges.txt"), copies[0])
+    bench.run_ngspice(folder, chain, blocks.lodrv_deck(lodrv_header, cells, copies[0], chain))
+    edges = blocks.read_edges(os.path.join(folder, f"{chain}_edges.txt"), copies[0])
     d_on, d_off, edge_cov = fit_edges(edges)
     found = {"core": [], "baseband": []}
     for kind, count in (("core", copies[1]), ("baseband", copies[2])):
@@ -212,12 +212,19 @@ def rule_figures(rule):
     return figures
 
 
-def main():
+def main(argv):
+    # the LO chain whose timing population the model takes: today's drivers fed from the
+    # bench's six phases, or the generator's slicers ahead of them (model_g)
+    chain = argv[0] if argv else "lodrv"
+    if len(argv) > 1 or chain not in blocks.CHAINS:
+        print(f"usage: python3 -m quosix.modelbench [{'|'.join(blocks.CHAINS)}]", file=sys.stderr)
+        return 2
     try:
         folder, header, cells = bench.signoff_paths()
         # a nominal run has no seed of its own; the population then uses seed 1
         seed = int(os.environ.get("SIGNOFF_SEED") or "1")
-        found, edges, rule = measure_blocks(folder, header, cells, (LODRV_COPIES, CORE_COPIES, BASEBAND_COPIES))
+        found, edges, rule = measure_blocks(folder, header, cells, (LODRV_COPIES, CORE_COPIES, BASEBAND_COPIES),
+                                            chain=chain)
         figures = {**block_figures(found, edges), **rule_figures(rule)}
         drawn = model.population(found, SAMPLES, seed)
         summary, low, median = model.percentile_figures(drawn, found.flo)
@@ -231,7 +238,7 @@ def main():
     except (BenchError, ModelError, OSError, ValueError, np.linalg.LinAlgError) as error:
         print(f"model error: {error}", file=sys.stderr)
         return 1
-    print(f"# receiver model, {SAMPLES} samples (seed {seed}), blocks from {LODRV_COPIES} drivers, "
+    print(f"# receiver model, {SAMPLES} samples (seed {seed}), blocks from {LODRV_COPIES} LO chains ({chain}), "
           f"{CORE_COPIES} cores and {BASEBAND_COPIES} baseband copies with drawn mismatch")
     summary["hr3_nominal_db"] = float(np.min(typical["hr3"]))
     summary["gain_nominal_db"] = float(np.min(typical["gain"]))
@@ -241,4 +248,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

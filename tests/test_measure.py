@@ -242,6 +242,23 @@ def test_receive_known_answer(tmp_path):
     assert figures["lo_power_mw"] == pytest.approx(6 * 1.2 / 6, rel=1e-2)
 
 
+def test_receive_of_the_generator_variant_reads_its_own_first_stages(tmp_path):
+    # quosix_rx one level down, in quosix_rxg, and no LO sources in the bench
+    fund = {"out1": (0.2, 0.0), "out2": (0.2, math.pi / 3), "out3": (0.2, 2 * math.pi / 3),
+            "xrx.xrx.va": (0.3, 0.0), "xrx.xrx.vb": (0.3, 1.0), "xrx.xrx.vc": (0.3, 2.0)}
+    third = {"out1": (0.002, 0.0), "out2": (0.002, 0.0), "out3": (0.002, 0.0),
+             "xrx.xrx.va": (0.003, 0.0), "xrx.xrx.vb": (0.003, 0.0), "xrx.xrx.vc": (0.03, 0.0)}
+    write_run(str(tmp_path), fund, third, rf_amplitude=0.01)
+    figures = measure.receive_generator_figures(str(tmp_path))
+    assert figures["hr3_db"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["hr3_stage1_db"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["power_mw"] == pytest.approx(30.0, rel=1e-9)
+    assert "lo_power_mw" not in figures
+    # the reference's names are not in this run
+    with pytest.raises(measure.MeasureError):
+        measure.receive_figures(str(tmp_path))
+
+
 def write_blocker_run(folder, drops_db, flo=1e9):
     time = np.linspace(0, 140e-9, 14001)
     for label, drops in (("clean", {name: 0.0 for name in drops_db}), ("blocked", drops_db)):

@@ -361,3 +361,18 @@ def test_budget_takes_each_source_alone_from_the_same_draws():
     assert all(value >= summary["hr3_p1_db"] - 0.5 for value in figures.values())
     # sources with no spread leave the ideal receiver's rejection
     assert figures["budget_lna_db"] > 200 and figures["budget_bb1_db"] > 200
+
+
+def test_chain_deck_takes_the_slicer_bench_and_refuses_another(tmp_path):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    lines = blocks.lodrv_deck(str(header), str(cells), copies=3, chain="slicer")
+    assert lines[0].startswith("QUOSIX")
+    assert sum(1 for line in lines if line.startswith("xc")) == 3
+    assert "let copies = 3" in lines
+    with pytest.raises(BenchError):
+        blocks.lodrv_deck(str(header), str(cells), copies=3, chain="nochain")
+
+
+def test_model_bench_refuses_an_unknown_chain(capsys):
+    assert modelbench.main(["nochain"]) == 2
+    assert "usage" in capsys.readouterr().err

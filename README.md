@@ -138,13 +138,15 @@ make datasheet   # the datasheet's plots and tables in doc/, from the runs of ma
 make modelcheck  # the model against the transistors with one LO pulse edge moved (doc/model.rst)
 make montecarlo  # the model's population against 20 transistor receivers at two points (doc/model.rst)
 make stripes     # the model bench with every LO driver device as one instance (doc/model.rst)
+make logen-corners  # the LO generator variant's receive_g bench at the corners that CI leaves out (doc/logen.rst)
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. The project needs the
 sign-off tool `signoff` on the PATH, with ngspice 45, KLayout, Magic, netgen and the
 ihp-sg13g2 kit under `PDK_ROOT`. `make test` runs `signoff run` on `signoff/core.toml` (the
 drawn core: DRC, LVS, extraction, its own row and the layout fault) and on
-`signoff/quosix.toml` (the receiver), and the last line of each is its verdict. Only SIGNOFF
+`signoff/quosix.toml` (the receiver), and on `signoff/logen.toml` (the LO generator
+variant), all three at once, and the last line of each is its verdict. Only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`
 with its reason, and `make test` passes on it and prints that list. SIGNOFF FAIL or ERROR
 fails `make test`.
@@ -200,6 +202,48 @@ extraction merges into one device each. `make stripes` gives hr3_model with each
 device written as one instance, and `doc/model.rst` gives both figures; the LNA pair's
 figures with each LNA device as one instance are in `doc/design_review.rst` (case 21).
 
+## The LO generator variant (quosix_rxg)
+
+quosix_rxg is quosix_rx with its LO generator ahead of the six LO drivers: one differential
+clock at 3fLO at the pins in place of six phases whose edges no board could hold. A
+current-mode divide-by-three selects which clock half each phase takes, and six slicers
+gate the clock with those select lines into today's drivers, so every boundary between
+adjacent phases sits on one clock edge. Its rows are the project's own, in
+`signoff/logen.toml`, and `doc/logen.rst` describes the design, its timing and power, and
+the corner runs. The reference receiver and its locked rows are unchanged.
+
+```
+ ckp,ckn (3 fLO) -->[ ckbuf ]-- ck, ckb ------------->[ 6 slicers ]--> lo1p..lo3n -->[ quosix_rx ]--> out1..out3
+                         `---- dckp, dckn -->[ div3 ]--> 6 select lines --^
+ en ---------------------------------------------^  (low: every select line low, every switch off)
+```
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V (1.08 to 1.32 V), shared by the receiver and the generator |
+| rfp, rfn | input | as in quosix_rx |
+| ckp, ckn | input | differential clock at 3fLO (1.5 to 4.5 GHz), AC-coupled inside, at least 200 mV peak per side from 50 ohm per side |
+| en | input | static, rail to rail; low holds every select line low |
+| iref, trim_ap ... trim_cn | input | as in quosix_rx |
+| out1p/n, out2p/n, out3p/n | output | as in quosix_rx |
+
+Its first cut counts and slices in order at tt with the clock at 3 GHz, and misses its
+function, power and band; every row not met stands in `signoff/pending` with its figure.
+Figures from `signoff sim signoff/logen.toml BENCH --corner C` on this tree's cells
+(schematic, with the extracted core where the bench holds it):
+
+| Row (signoff/logen.toml) | Limit | Figure | Corner |
+|---|---|---|---|
+| function_g: HR3 of quosix_rxg, nominal | at least 40 dB | 25.8 dB, not met | tt |
+| power_g: supply power with the generator | at most 44 mW | 68.9 mW, not met (generator 34.2 mW) | tt, fLO = 1 GHz |
+| slicer_turnoff | at most 0.3 ps | no switch timed, not met | ss_cold, 4.5 GHz |
+| slicer_gap | at least 0 | 16.1 ps (1.5 GHz), 20.4 ps (4.5 GHz) | ff_cold |
+| divider_top | 0 pulse errors | the clock buffer does not follow the pins, not met | ss_cold, ss_hot, 4.5 GHz |
+| divider_bottom | 0 pulse errors | 184, not met | ff_cold, 1.5 GHz |
+| recovery_periods | at most 2 periods | 1 at ff_cold, not measured at tt and ss | every corner, 3 GHz |
+| recovery_overlap | at most 0 | 156 ps at ff_cold, not met | every corner, 3 GHz |
+| hr3_model_g: model on the slicer chain's timing | at least 40 dB | 43.7 dB at tt, 52.4 dB at ff_cold, not measured at ss | every corner |
+
 ## Layout
 
 The core (two LNAs and six mixer quads, 552 x 367 um) is drawn by `layout/core.py` with the
@@ -234,6 +278,11 @@ reltol 1e-3. `benches/receiver.toml` describes the cells and benches once for
 | model | the receiver model (`quosix/model.py`, `doc/model.rst`) on block Monte Carlo decks at the corner, with the kit's mismatch sections: the LO driver bench's 50 drivers (each switch's turn-on and turn-off), 20 extracted cores with their BB1 stages (every mixer path's current per RF volt at fLO and 3fLO, one phase held high at a time, and the LNA loop impedance at both), one core with nominal devices, 20 BB1 and SUM copies, and the per-path deck (the core with its six drivers and an ammeter on every switch, at 1.5 GHz: the window share, turn-on weight and own gain, and how a path's own error splits with the next path); 1,000 drawn receivers, HR3 of the worst output at the 1st percentile at nine LO frequencies from 0.5 to 1.5 GHz, and the error budget |
 | agreement | at the row's fLO, one whole-receiver transient as in receive (tone at fLO+10 MHz) against the model on nominal blocks of the same corner: the largest gain difference of the three outputs |
 | edges | (no row, `make modelcheck`) the receiver with the lo2p pulse's start or end moved 5 ps, two transients with gear integration, against the model fed the switch instants of the same run: the residue that the moved edge adds to each BB1 stage and each output |
+| receive_g | (`signoff/logen.toml`) the receive bench on quosix_rxg, the clock from 2 x 50 ohm at 200 mV peak per side with 25 ps edges: HR3, gain and supply power |
+| slicer | (`signoff/logen.toml`) the lodrv bench with a slicer ahead of each of the 50 drivers, an ideal rail-to-rail clock (`fck`) with 30 ps edges and a select line 50 ps after the clock edge before the opening one: the same figures, timed from the clock edges, and the slicer's clock capacitance and power |
+| divider | (`signoff/logen.toml`) quosix_logen from the clock pins into six drivers with their gate lines and quads, started from the operating point: missing, extra or out-of-order pulses over 30 LO periods, select setup, generator power (`quosix/divider.py`) |
+| recovery | (`signoff/logen.toml`) eight generators, each held in one of the ring's states until 2 ns and then released, clock at 3 GHz: clock periods to the one-hot cycle, and the longest time both phases of one quad conduct |
+| model_g | (`signoff/logen.toml`) the model bench with the slicer bench's switch instants in place of the driver bench's |
 | core | (`signoff/core.toml`) the extracted core alone with lo1p held high, loaded by the three BB1 stages and fed by the bias block: current into BB1 A per volt across the RF pins at 1 GHz |
 
 The noise of a clocked circuit cannot be simulated in ngspice, whose devices are silent in
