@@ -330,7 +330,8 @@ not built yet. Commands are run from the project root.
      - minor
      - The fault is the ring without its self-correcting term (D0 = q2), which counts from
        a one-hot start and stays in 000, 111 or a two-hot cycle otherwise.
-     - Fault entry ring_no_correction on row recovery_periods (``signoff/logen.toml``)
+     - Fault entry ring_no_correction on row recovery_periods (``signoff/logen.toml``),
+       open while that row fails without the fault (``signoff/pending``)
    * - 33
      - The model's lower tail was too heavy against a Monte Carlo of the whole transistor
        receiver, most at ss_cold and 1.5 GHz, where its median sat about 7 dB under the

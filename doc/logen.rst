@@ -12,12 +12,13 @@ own in ``signoff/logen.toml``.
 
 ::
 
-                     +--------+  ck, ckb (rail to rail)      +---------+    +-------+
-   ckp, ckn -->||--->| ckbuf  |----------------------------->| 6 x     |--->| 6 LO  |--> switch gates
-   (3 fLO,          |        |  dckp, dckn   +-----------+   | slicer  |    | driver|    (quosix_rx)
-    2 x 50 ohm)      +--------+-------------->| div3     |-->|         |    +-------+
-                                               | CML ring |   +---------+
-   en ------------------------------------------------>+ six select lines
+                     +-------+   ck, ckb (rail to rail)        +--------+    +--------+
+   ckp, ckn --||---->| ckbuf |-------------------------------->| 6 x    |--->| 6 LO   |--> switch gates
+   (3 fLO,           |       |   dckp, dckn   +----------+     | slicer |    | driver |    (quosix_rx)
+    2 x 50 ohm)      +-------+--------------->| div3     |---->|        |    +--------+
+                                              | CML ring |     +--------+
+                                              +----------+  six select lines
+   en ----------------------------------------------^ (low: every select line low)
 
 Ports of quosix_rxg
 -------------------
@@ -288,7 +289,8 @@ The receive_g bench drives the clock pins from 2 x 50 ohm with 200 mV peak per s
 same steps and tone fit). The slicer bench is the driver bench with a slicer ahead of each
 driver, an ideal rail-to-rail clock with 30 ps edges, and a select line that rises 50 ps
 after the clock edge before the opening one. The planted fault (the ring with D0 = q2,
-``tests/faults/ring_no_correction.patch``) is caught by row recovery_periods.
+``tests/faults/ring_no_correction.patch``) is aimed at row recovery_periods, and cannot be
+judged while that row fails without it (``signoff/pending``).
 
 Results of this first cut
 -------------------------
@@ -332,7 +334,7 @@ own 50.
      - ff_cold, 1.5 GHz
    * - recovery_periods
      - at most 2
-     - 1 at ff_cold; not measured at tt (one copy's lo3p too weak) and at ss (no clock)
+     - 2 at ff_cold; not measured at tt (some copies' pulses too weak) and at ss (no clock)
      - every corner
    * - recovery_overlap
      - at most 0

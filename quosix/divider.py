@@ -225,8 +225,11 @@ def recovery_figures(folder):
         samples = samples[samples > params["release"]]
         if len(samples) < 6:
             raise MeasureError(f"{path}: the clock has {len(samples)} regular falling edges")
+        # The state at the release is the one held; the first falling edge after it may
+        # already show the ring one step on, so a start that is read twice counts one
+        # period more than it took, never less.
         states = []
-        for instant in samples:
+        for instant in np.concatenate([[params["release"]], samples]):
             index = min(np.searchsorted(time, instant), len(time) - 1)
             bits = []
             for ring in range(3):

@@ -240,7 +240,7 @@ Figures from `signoff sim signoff/logen.toml BENCH --corner C` on this tree's ce
 | slicer_gap | at least 0 | 16.1 ps (1.5 GHz), 20.4 ps (4.5 GHz) | ff_cold |
 | divider_top | 0 pulse errors | the clock buffer does not follow the pins, not met | ss_cold, ss_hot, 4.5 GHz |
 | divider_bottom | 0 pulse errors | 184, not met | ff_cold, 1.5 GHz |
-| recovery_periods | at most 2 periods | 1 at ff_cold, not measured at tt and ss | every corner, 3 GHz |
+| recovery_periods | at most 2 periods | 2 at ff_cold, not measured at tt and ss | every corner, 3 GHz |
 | recovery_overlap | at most 0 | 156 ps at ff_cold, not met | every corner, 3 GHz |
 | hr3_model_g: model on the slicer chain's timing | at least 40 dB | 43.7 dB at tt, 52.4 dB at ff_cold, not measured at ss | every corner |
 
