@@ -360,6 +360,7 @@ taken (`doc/failures.rst`).
 | 5dce3ff, the same benches (a parameter renamed, a test added), machine to itself | 47 min 48 s | 308 |
 | 3474141, the LNA bias repair with the operating-point bench, machine to itself | 51 min 7 s | 327 |
 | c8241ba, the same benches (documents changed), machine to itself | 49 min 57 s | 320 |
+| 5e8c6cb, with the LO generator's configuration run at once with the others, machine to itself | 71 min 58 s | 481 |
 
 The runs of bc5c8c7 and 5dce3ff read every figure of both values.csv files the same. They
 took 9% and 4% more CPU than the run of 7df715f, and 27% and 21% more than that of f30067e,
