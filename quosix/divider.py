@@ -13,23 +13,13 @@ import sys
 import numpy as np
 
 from quosix.measure import MeasureError, column, read_params, read_wrdata
+from quosix.paths import crossings
 
 PHASES = ("lo1p", "lo2p", "lo3p", "lo1n", "lo2n", "lo3n")
 # the select line of each phase; even phases pass a ck-high pulse, odd ones a ck-low pulse
 SELECTS = ("m0", "s0", "m1", "s1", "m2", "s2")
 QUADS = (("lo1p", "lo1n"), ("lo2p", "lo2n"), ("lo3p", "lo3n"))
 ONE_HOT = ((1, 0, 0), (0, 1, 0), (0, 0, 1))
-
-
-def crossings(time, value, level, rising):
-    """Instants where value crosses level upwards (rising) or downwards, interpolated."""
-    above = value > level
-    if rising:
-        index = np.where(~above[:-1] & above[1:])[0]
-    else:
-        index = np.where(above[:-1] & ~above[1:])[0]
-    step = value[index + 1] - value[index]
-    return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / step
 
 
 def intervals(time, value, level):
