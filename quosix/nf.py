@@ -51,6 +51,11 @@ def sensed_netlist(text):
     return lines, bb1a
 
 
+def noise_deck(title, header, lines):
+    """The deck of the noise runs without its control block: title, the corner's header, circuit."""
+    return bench.deck_head(title, header) + list(lines)
+
+
 def control(flo):
     # the noise runs find their own operating point, which needs more iterations than the default
     lines = [".control", "set num_threads=1", "option numdgt=12", "option itl1=1000",
@@ -196,6 +201,10 @@ def silent_resistors(leaves, flat=None):
     return sorted(name for name, value in totals.items() if not value > 0)
 
 
+def source_part(leaves, flat=None):
+    return sum(value for name, value in leaves.items() if group(name, flat) == "source")
+
+
 def estimate(folder, flo, flat=None):
     folded = 0.0
     shares = {}
@@ -207,7 +216,7 @@ def estimate(folder, flo, flat=None):
             silent = silent_resistors(leaves, flat)
             if silent:
                 raise NoiseError(f"rppd with no thermal noise: {', '.join(silent[:4])}")
-            source_fund = sum(value for name, value in leaves.items() if group(name, flat) == "source")
+            source_fund = source_part(leaves, flat)
             if not source_fund > 0:
                 raise NoiseError("the source resistors make no noise at fLO")
         weight = (fourier(k) / fourier(1)) ** 2
@@ -244,11 +253,10 @@ def main():
     try:
         folder, header, cells = bench.signoff_paths()
         lines, _ = sensed_netlist(bench.receiver_text(cells))
-        deck = bench.deck_head("QUOSIX noise estimate, static LO", header)
+        deck = noise_deck("QUOSIX noise estimate, static LO", header, lines + bench.static_fixture())
         # each noise run finds its operating point again: started from the first one's node
         # voltages it takes a few iterations
-        bench.run_with_nodesets(folder, "nf", deck + lines + bench.static_fixture(), control(flo),
-                                 [bench.LO1P_HIGH])
+        bench.run_with_nodesets(folder, "nf", deck, control(flo), [bench.LO1P_HIGH])
         figures = estimate(folder, flo, flat_core(lines))
     except (NoiseError, NetlistError, BenchError, OSError) as error:
         print(f"nf error: {error}", file=sys.stderr)

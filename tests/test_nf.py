@@ -99,3 +99,24 @@ def test_silent_rppd_is_found_in_a_flat_core():
               "onoise_n.xrx.xcore.x5.nr1_body thermal noise": 0.0,
               "onoise_n.xrx.xbb1a.xrfp.nr1_body thermal noise": 0.0}
     assert nf.silent_resistors(leaves, devices) == ["onoise_n.xrx.xcore.x5.nr1_body thermal noise"]
+
+
+def pad_figure_db(folder, temp):
+    """The noise figure of the matched 3 dB pad case at temp (C), with its deck written as the
+    nf bench writes its own."""
+    header = write(folder / "header.spice", f".temp {temp}\n.param vdd=1.2\n")
+    with open(os.path.join(os.path.dirname(__file__), "cases", "nf_pad.cir")) as handle:
+        circuit = handle.read().splitlines()
+    control = [".control", "noise v(outp, outn) vsp lin 1 1e6 1e6 1", "print all > pad.txt", ".endc", ".end"]
+    nf.bench.run_ngspice(str(folder), "pad", nf.noise_deck("3 dB pad", header, circuit) + control)
+    path = str(folder / "pad.txt")
+    total, leaves = nf.components(nf.at_frequency(nf.read_print(path), 1e6, path))
+    return 10 * math.log10(total / nf.source_part(leaves))
+
+
+@pytest.mark.xfail(strict=True, reason="the noise runs take the source at the corner's temperature")
+@pytest.mark.parametrize("temp", [-40, 27, 85])
+def test_matched_pad_refers_to_a_source_at_290_k(tmp_path, temp):
+    # F = 1 + (L - 1) T / T0 for a matched pad of loss L at T into a noiseless load
+    expected = 10 * math.log10(1 + (temp + 273.15) / 290)
+    assert pad_figure_db(tmp_path, temp) == pytest.approx(expected, abs=0.005)
