@@ -10,6 +10,7 @@ and the third harmonic has none. The baseband stages add their own output noise 
 referred to the input through b_1 and the transimpedance from BB1 A's input to out1. Only
 the baseband stages' and the bias block's parts count there: with the LO static the switches
 would pass the LNAs' own 4 MHz noise straight into BB1, which the running LO moves to fLO.
+The source resistors are held at 290 K, the reference of a noise figure, at every corner.
 
     F = sum_k (b_k / b_1)^2 N(k fLO) / N_source(fLO) + N_bb / (b_1^2 / 2 * 3 |Z|^2 N_source(fLO))
 
@@ -30,6 +31,9 @@ from quosix.netlist import NetlistError
 
 HARMONICS = (1, 5, 7, 11, 13)
 OFFSET = 4e6
+T0_CELSIUS = 16.85
+SOURCE_RESISTOR = re.compile(r"^rs[pn]\s", re.I)
+TEMPERATURE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.I)
 
 
 class NoiseError(Exception):
@@ -51,9 +55,45 @@ def sensed_netlist(text):
     return lines, bb1a
 
 
+def corner_temperature(header):
+    """The circuit temperature in C that the corner's header sets."""
+    with open(header) as handle:
+        found = [match[1] for match in map(TEMPERATURE.match, handle) if match]
+    if len(found) != 1:
+        raise NoiseError(f"{header}: {len(found)} .temp lines")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise NoiseError(f"{header}: unparsed .temp {found[0]!r}") from None
+
+
+def source_at_t0(lines, temp):
+    """The RF source resistors rsp and rsn of the top level moved to 290 K.
+
+    A noise figure refers to a source at 290 K, but ngspice takes every resistor's noise at
+    the circuit temperature. dtemp sets the offset: ngspice 45 does not take a resistor's own
+    temp= into its .noise (temp=16.85 read 317 K at 85 C).
+    """
+    moved, depth, found = [], 0, 0
+    for line in lines:
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif depth == 0 and SOURCE_RESISTOR.match(line):
+            line = f"{line} dtemp={T0_CELSIUS - temp:.6g}"
+            found += 1
+        moved.append(line)
+    if found != 2:
+        raise NoiseError(f"{found} RF source resistors (rsp, rsn) at the top level, expected 2")
+    return moved
+
+
 def noise_deck(title, header, lines):
-    """The deck of the noise runs without its control block: title, the corner's header, circuit."""
-    return bench.deck_head(title, header) + list(lines)
+    """The deck of the noise runs without its control block: title, the corner's header, and
+    the circuit with its RF source at 290 K."""
+    return bench.deck_head(title, header) + source_at_t0(lines, corner_temperature(header))
 
 
 def control(flo):

@@ -114,9 +114,23 @@ def pad_figure_db(folder, temp):
     return 10 * math.log10(total / nf.source_part(leaves))
 
 
-@pytest.mark.xfail(strict=True, reason="the noise runs take the source at the corner's temperature")
 @pytest.mark.parametrize("temp", [-40, 27, 85])
 def test_matched_pad_refers_to_a_source_at_290_k(tmp_path, temp):
     # F = 1 + (L - 1) T / T0 for a matched pad of loss L at T into a noiseless load
     expected = 10 * math.log10(1 + (temp + 273.15) / 290)
     assert pad_figure_db(tmp_path, temp) == pytest.approx(expected, abs=0.005)
+
+
+def test_only_the_top_level_source_moves():
+    lines = [".subckt inner a b", "rsp a b 50", ".ends", "rsp sp inp 50", "rsn sn inn 50", "r1p inp 0 10"]
+    moved = nf.source_at_t0(lines, 85.0)
+    assert moved[1] == "rsp a b 50"
+    assert moved[3:] == ["rsp sp inp 50 dtemp=-68.15", "rsn sn inn 50 dtemp=-68.15", "r1p inp 0 10"]
+    with pytest.raises(nf.NoiseError):
+        nf.source_at_t0(lines[:4], 85.0)
+
+
+@pytest.mark.parametrize("text", [".param vdd=1.2\n", ".temp 27\n.temp 85\n", ".temp hot\n"])
+def test_header_without_one_temperature_fails(tmp_path, text):
+    with pytest.raises(nf.NoiseError):
+        nf.corner_temperature(write(tmp_path / "header.spice", text))
