@@ -43,13 +43,16 @@ extracted (``make extract``) with the other blocks as schematic, and the LO driv
 both stages in stripe groups. ``make corners`` (``signoff run benches/crossed.toml``) gave
 every row but the receive rows, whose runs hit signoff's 30 minute time-out while another
 full run shared the machine. The receive bench now allows 60 minutes, and it was run again
-alone, and so were the LO driver rows, which the first ``make corners`` ran at sf_cold only:
+alone, and so were the LO driver rows, which the first ``make corners`` ran at sf_cold only.
+The noise row was run once more on commit e074f59, after the LNA bias repair (the other
+rows were not rerun since that repair), with the RF source at 290 K in the noise runs:
 
 .. code-block:: sh
 
    make corners
    signoff sim benches/crossed.toml receive --corner sf_cold,fs_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 5
    signoff sim benches/crossed.toml lodrv --corner fs_cold --samples 2
+   signoff sim benches/crossed.toml nf -j 4
 
 The other benches run at fLO = 1 GHz, s11 at 1.5 GHz (which its row sets) and lodrv at
 1.5 GHz with two fixed seeds of 50 driver copies each (the worse sample is given). Nominal
@@ -63,7 +66,7 @@ Block, figure              sf_cold      fs_cold      ff_hot_low   ss_bcs       f
 =========================  ===========  ===========  ===========  ===========  ===========  ==================  =========
 receiver, hr3_db           104.4        84.7         114.3        81.6         94.1         at least 40 dB      met
 receiver, gain_db          29.73        31.13        28.50        27.64        31.30        at least 25 dB      met
-receiver, nf_est_db        5.48         5.54         5.83         5.93         5.41         at most 9 dB        met
+receiver, nf_est_db        4.975        4.921        6.514        6.745        4.753        at most 9 dB        met
 LNA pair, s11_db           -8.58        -9.74        -8.83        -8.47        -9.64        at most -10 dB      missed (stretch)
 LNA, pm_lna_cm_deg         64.8         63.2         77.4         77.1         64.2         at least 45 deg     met
 LNA, gm_lna_db             25.2         22.6         27.2         29.6         21.0         at least 6 dB       met
@@ -78,7 +81,7 @@ LO driver, gap less 4 sig  16.6 ps      0.93 ps      3.04 ps      15.7 ps      2
 
 The start-up figure is the worst of the three runs (supply and iref together, iref 1 us
 late, every OTA output starting at vdd), which agree within 0.1 mV. Every figure is from
-``build/signoff/crossed/spec/values.csv`` of ``make corners`` or from the two ``signoff sim``
+``build/signoff/crossed/spec/values.csv`` of ``make corners`` or from the three ``signoff sim``
 calls above, and every row can be rerun alone with ``signoff sim benches/crossed.toml
 BENCH --corner NAME``.
 
@@ -86,7 +89,8 @@ The gain is lowest at ss_bcs (27.64 dB), above the 27.41 dB of the locked ss_hot
 ss_hot stays the gain corner. The start-up error is largest at ss_bcs (10.8 mV, against
 6.5 mV at the locked corners), and so is the summing stage's differential margin loss
 (57.5 deg). The LNA's Ca/Cb gain margin is lowest at ff_wcs (21.0 dB) and its common-mode
-margin at fs_cold (63.2 deg).
+margin at fs_cold (63.2 deg). The noise estimate is highest at ss_bcs (6.75 dB), above the
+6.57 dB of the locked ss_hot corner, and within the 9 dB limit.
 
 What failed
 -----------

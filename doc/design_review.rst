@@ -9,7 +9,8 @@ the model against the receiver's own Monte Carlo (cases 25, 33 and 34), and its 
 21 to 23 and 26). This table keeps each case that held, what was changed, and the run that
 now covers it. Cases 27, 28, 31 and 32 concern the LO generator variant, whose first cut
 leaves cases 27 and 28 open; cases 29 and 30 concern the third-order baseband, which is
-not built yet. Commands are run from the project root.
+not built yet. Case 36 concerns the noise measurement. Commands are run from the project
+root.
 
 .. list-table::
    :header-rows: 1
@@ -352,3 +353,9 @@ not built yet. Commands are run from the project root.
      - a reader cannot tell which figure stands
      - Each figure is given once, with its run, and the other places refer to it.
      - read
+   * - 36
+     - The nf bench took the source's noise at the corner's temperature, not 290 K: 0.7 dB
+       low at ss_hot.
+     - datasheet figure wrong
+     - Source resistors held at 290 K in the noise deck.
+     - Pad test in ``tests/test_nf.py``, ``nf`` bench

@@ -164,6 +164,23 @@ LNAs' own 4 MHz noise (mostly their gate bias resistors) straight into BB1, whil
 running LO, which has no DC term, moves it up to fLO.
 Fix: only the baseband stages' and the bias block's parts are taken from that run.
 
+Noise figure referred to the corner's temperature
+-------------------------------------------------
+The nf bench took the source resistors' noise from .noise at the corner's own temperature,
+because ngspice evaluates every resistor at the circuit temperature, while a noise figure
+refers to a source at 290 K. The excess noise factor was divided by 358/290 at ss_hot and
+multiplied by 290/233 at the cold corners, so the estimate read 5.87 dB at ss_hot where it
+is 6.57 dB, and 0.1 dB low at tt (5.66 against 5.77 dB). The tests of the measurement
+checked its parsing, grouping and folding weights, but no known answer away from 290 K.
+A matched 3 dB pad at 85 C into a noiseless load, which has F = 1 + (L - 1) T / T0 =
+2.23 (3.49 dB), read 3.01 dB through the bench's deck.
+Fix: the noise deck gives the RF source resistors dtemp = 16.85 C less the corner's
+temperature. The resistor's own temp= does not work for this, because ngspice 45 does not
+take it into .noise (temp=16.85 at 85 C read 317 K). The pad now reads 2.56, 3.09 and
+3.49 dB at -40, 27 and 85 C, and the circuit is unchanged (``signoff sim
+signoff/quosix.toml nf`` on commit e074f59: 5.77, 5.03, 6.57 and 4.89 dB at tt, ss_cold,
+ss_hot and ff_cold).
+
 Start-up with the RF pins open
 ------------------------------
 The first start-up bench left the RF pins on 1 Mohm. At ff_cold the LNA pair then swung
@@ -205,7 +222,8 @@ than 0.1 dB. An extra DC return of 300 to 500 ohm per pin reaches -10 dB but cos
 1.6 dB of gain and adds noise.
 Attempt: Ca cross-coupled to the opposite drain and raised to 122 fF reads -10.2 dB at
 ss_hot and 1.5 GHz, with 0.2 dB more gain, but the noise figure estimate rises from 5.67 to
-5.76 dB at ss_hot, so it was not taken and the row stays missed. All figures are from the
+5.76 dB at ss_hot (with the source's noise taken at 85 C, see Noise figure referred to the
+corner's temperature), so it was not taken and the row stays missed. All figures are from the
 schematic before the core was drawn.
 
 Nominal HR3 floor of the trapezoidal integration

@@ -22,12 +22,14 @@ gain mismatch leaves of the third harmonic in the first stage. The ADC is off-ch
 
 ## Results
 
-Every figure below comes from one `make test` (`.ci/run` in a fresh clone of commit
-3474141, with `HOME` empty), which runs `signoff run` on `signoff/core.toml` and on
+Every figure below but the two noise rows comes from one `make test` (`.ci/run` in a fresh
+clone of commit 3474141, with `HOME` empty), which runs `signoff run` on `signoff/core.toml` and on
 `signoff/quosix.toml`. The core ended SIGNOFF PASS, and the receiver SIGNOFF OPEN with every
 row met and one planted fault's entry open, as listed in `signoff/pending` (see below).
 That commit repaired the LNA bias (design review cases 21 to 23, `doc/failures.rst`) and
-added rows op_margin, cg_current and hr3_stage1_model. The datasheet (`doc/datasheet.rst`) gives every row with its source
+added rows op_margin, cg_current and hr3_stage1_model. Rows nf and nf_typ come from
+`signoff sim signoff/quosix.toml nf` on commit e074f59, which takes the source's noise at
+290 K at every corner, as a noise figure is defined. The datasheet (`doc/datasheet.rst`) gives every row with its source
 and the command that repeats it, and the main curves. The receiver's rows simulate the drawn core as extracted (C only,
 `make extract`) and the other blocks as schematic with estimated wire loads, at the four
 corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
@@ -42,12 +44,12 @@ Rows at fLO = 1 GHz unless stated.
 | hr3: HR3, two fixed-seed mismatch samples | at least 40 dB | 55.8 dB | ss_hot, sample 2 (56.5 to 64.1 dB elsewhere) | extracted core |
 | hr3_model: HR3 at the 1st percentile of 1,000 drawn receivers, 0.5 to 1.5 GHz | at least 40 dB | 47.2 dB (95% bounds 46.1 to 47.6) | ss_hot, 1.5 GHz (47.5 to 49.5 dB elsewhere) | model on block Monte Carlo runs (extracted core) |
 | gain: conversion gain, RF pins to summing outputs | at least 25 dB | 27.4 dB | ss_hot | extracted core |
-| nf: DSB noise figure at 4 MHz | at most 9 dB | 5.87 dB | ss_hot | estimate from .noise, extracted core |
+| nf: DSB noise figure at 4 MHz | at most 9 dB | 6.57 dB | ss_hot (4.89 to 5.77 dB elsewhere) | estimate from .noise, extracted core |
 | blocker: desensitisation | at most 1 dB | 0.02 dB | ss_cold | extracted core |
 | power, with the LO drivers | at most 44 mW | 35.7 mW (the LO sources deliver another 4.2 mW to the drivers' inputs) | tt | extracted core |
 | agreement: model gain against the transistor receiver, 0.5, 1 and 1.5 GHz | at most 1 dB | 0.56 dB | tt, 1.5 GHz (0.16 and 0.42 dB) | model and extracted core |
 | s11 (stretch), 0.5, 1 and 1.5 GHz | at most -10 dB | -8.2 dB, missed at 1.5 GHz at every corner | ss_hot, 1.5 GHz | extracted core |
-| nf_typ (stretch) | at most 7 dB | 5.66 dB | tt | estimate from .noise, extracted core |
+| nf_typ (stretch) | at most 7 dB | 5.77 dB | tt | estimate from .noise, extracted core |
 | pm_bb1_dm | at least 45 deg | 79.8 deg | ff_cold | extracted core |
 | pm_bb1_cm | at least 45 deg | 76.4 deg | ff_cold | extracted core |
 | pm_sum_dm | at least 45 deg | 59.4 deg | ff_cold | extracted core |
@@ -95,9 +97,9 @@ degrees, supply power 43.6 mW at ff_cold (the power row is at tt), power that th
 sources deliver to the drivers' inputs (C V^2 f of those inputs, which an on-chip LO
 generator would pay from vdd) 4.22 mW at tt, 3.11 to 3.15 mW at the slow corners and
 5.51 mW at ff_cold at 1 GHz, s11 of -13.5, -11.1 and -9.0 dB at 0.5, 1 and 1.5 GHz at tt,
-and the noise factor at tt split as source 1.03, LNA common-source inverters 1.68,
-common-gate devices 0.28, DC returns 0.16, switches 0.08 and baseband stages 0.44. The
-operating point (`op` bench) puts the common-gate current at 371 to 424 uA and the
+and the noise factor at tt (from the nf run above) split as source 1.03, LNA common-source
+inverters 1.73, common-gate devices 0.29, DC returns 0.17, switches 0.08 and baseband stages
+0.46. The operating point (`op` bench) puts the common-gate current at 371 to 424 uA and the
 smallest saturation margins at 54.7 mV in the bias block (xmncs, ss_hot), 63.5 mV in the
 OTAs (BB1 A's input device, ss_hot) and 70.5 mV in the LNAs (a CMFB tail, ss_cold), each
 device named in the bench's log. The core alone (`signoff/core.toml`) passes DRC and LVS and
@@ -271,7 +273,7 @@ reltol 1e-3. `benches/receiver.toml` describes the cells and benches once for
 | s11 | 100 ns with the LO running, tone at fLO+20 MHz, impedance over 50 to 100 ns |
 | stability | every loop by Tian's method on a probed copy of the netlist, all phases low and lo1p high, every instance (`quosix/stability.py`) |
 | startup | LO idle: supply and iref ramped together, iref 1 us late, and every OTA output starting at vdd |
-| nf | noise figure estimate from .noise with a static LO, folded with the effective LO's Fourier coefficients (`quosix/nf.py`) |
+| nf | noise figure estimate from .noise with a static LO, folded with the effective LO's Fourier coefficients, the RF source resistors held at 290 K (`quosix/nf.py`) |
 | lodrv | 50 LO driver copies with their own mismatch draws, each on four switches and the core's LO line, at 1.5 GHz: every switch timed by its own drain current at the corner's threshold (channel at 0.25 V), turn-off and turn-on sigma per mixer path, gap to the next phase (mean, mean less four sigma), edges, gate amplitude, time above the gate voltage at which the nominal switch reaches its threshold; a switch that never crosses its threshold stops the deck |
 | op | (`quosix/oppoint.py`) the receiver's operating point with every LO phase low: the smallest Vds - Vdsat (the PSP model's vsat) over every MOS of the LNAs, OTAs and bias block with that device's name in its log (switches and LO drivers aside), and the current of each common-gate device against its design value of 400 uA |
 | phases | the receiver with each LO phase held high in turn, AC at 1 GHz: the signal at each BB1 input against the plan's phase map, as the worst departure in units of one path |
