@@ -76,7 +76,8 @@ def source_at_t0(lines, temp):
     """
     moved, depth, found = [], 0, 0
     for line in lines:
-        word = line.split()[0].lower() if line.split() else ""
+        words = line.split()
+        word = words[0].lower() if words else ""
         if word == ".subckt":
             depth += 1
         elif word == ".ends":
