@@ -9,7 +9,7 @@ the model against the receiver's own Monte Carlo (cases 25, 33 and 34), and its 
 21 to 23 and 26). This table keeps each case that held, what was changed, and the run that
 now covers it. Cases 27, 28, 31 and 32 concern the LO generator variant, whose first cut
 leaves cases 27 and 28 open; cases 29 and 30 concern the third-order baseband, which is
-not built yet. Case 36 concerns the noise measurement. Commands are run from the project
+not built yet. Case 36 concerns the noise measurement, and case 37 the drawn core's layout rules. Commands are run from the project
 root.
 
 .. list-table::
@@ -359,3 +359,11 @@ root.
      - datasheet figure wrong
      - Source resistors held at 290 K in the noise deck.
      - Pad test in ``tests/test_nf.py``, ``nf`` bench
+   * - 37
+     - The core broke two rules of the kit's layout rules that its DRC run did not show:
+       TM2.bR (the 6 um TopMetal2 output buses 3 um apart, 3 gaps) and LU.b (N+ active of
+       the middle switch stripes more than 20 um from a substrate tie, 12 places).
+     - rules of the kit broken in the drawn core
+     - Buses 5 um apart; a substrate tie strip along each mixer quad.
+     - The layout script's own checks of both rules, ``tests/test_layout.py``,
+       ``signoff run signoff/core.toml``

@@ -207,6 +207,23 @@ Magic stalled on a tall tap strip
 With 2 um tall substrate and n-well tap strips along the device rows, Magic's extraction of
 the core ran for over 12 minutes without finishing. The strips are 1 um tall.
 
+Layout rules that the DRC run did not show
+------------------------------------------
+Two rules of the kit's layout rules (SG13G2 Layout Rules, sections 5.25 and 7.2) were
+broken in the core while its DRC passed. The four LNA output buses, 6 um TopMetal2 lines
+running side by side for over 200 um, were 3 um apart, where TM2.bR asks 5 um beside a line
+wider than 5 um over a run of more than 50 um. The mixer quads had substrate taps only at
+their two ends, 44.8 um apart, so parts of the two middle switch stripes of each quad lay
+up to 20.5 um from a tie, where LU.b asks that every part of N+ active lie within 20 um (12
+places). The kit's deck, as run by ``run_drc.py`` on tables latchup and topmetal2, reported
+neither: its LU.b passes an active shape when any part of it is near a tie.
+Fix: the buses are 5 um apart (11 um pitch), and each quad has a 1 um substrate tie strip
+along its bus side, 3 um from the switches and joined to both end taps, so that no part of
+a switch lies more than about 10 um from a tie. ``layout/core.py`` checks both rules as the
+rule table words them and stops on a miss; ``tests/test_layout.py`` builds the core with
+each of the two old drawings as a deliberate test bug and finds the three gaps and the 12
+places again.
+
 Input match missed at low supply
 --------------------------------
 Stretch row s11 reads -8.5 dB at ss_hot and fLO = 1.5 GHz in the receiver, and -8.9 to

@@ -18,8 +18,8 @@ The core is 552 by 367 um. The LNA pair fills the upper part: its large MIM capa
 (the cross-drive capacitors, Cb, the gate-bias capacitor and the 10 pF DC blocks) sit in
 rows above and below the two device rows, with the PMOS row over the NMOS row and a
 channel of tracks between them. The six mixer quads sit in one row in the middle. The four
-LNA output buses run above them on 6 um TopMetal2, and the LO lines and the baseband
-joiners run below them.
+LNA output buses run above them on 6 um TopMetal2, 5 um apart, and the LO lines and the
+baseband joiners run below them.
 
 Matching
 --------
@@ -35,7 +35,9 @@ devices as an instance of its own, and ``make extract`` writes the extracted dev
 same way (``quosix/extracted.py``), so that each group draws its own mismatch.
 
 Each mixer switch is drawn as two 4-finger stripes in the order p1 n1 n2 p2 p2 n2 n1 p1,
-with a shorted 2-finger dummy at each end next to a substrate tap.
+with a shorted 2-finger dummy at each end next to a substrate tap. A 1 um substrate tie
+strip runs along the bus side of each quad, 3 um from the switches and joined to both end
+taps, so that no part of a switch lies more than about 10 um from a tie.
 
 The six LO lines run the full width of the core on Metal3, each between two vss lines, and
 each phase drops to its two mixers through stubs of equal length. Inside each quad lop and
@@ -67,7 +69,7 @@ the part of each LNA output bus that its three paths share.
      - g2n
      - g3n
    * - 111.32 fF
-     - 110.97 fF
+     - 110.98 fF
      - 110.97 fF
      - 111.35 fF
      - 111.66 fF
@@ -83,13 +85,13 @@ The six lie within 0.73 fF of each other, against 3 fF allowed.
      - to the BB1 B mixer
      - to the BB1 C mixer
    * - l1p
-     - 0.15 ohm
-     - 0.34 ohm
-     - 0.53 ohm
+     - 0.16 ohm
+     - 0.35 ohm
+     - 0.54 ohm
    * - l1n
-     - 0.21 ohm
-     - 0.10 ohm
-     - 0.29 ohm
+     - 0.22 ohm
+     - 0.11 ohm
+     - 0.30 ohm
    * - l2p
      - 0.49 ohm
      - 0.30 ohm
@@ -102,7 +104,7 @@ The six lie within 0.73 fF of each other, against 3 fF allowed.
 The three paths of each output lie within 0.38 ohm of each other. From each mixer to its
 BB1 port every path reads 0.53 ohm on the p side and 0.33 ohm on the n side.
 
-Each LNA output carries 210 to 255 fF of wiring and plate capacitance, most of it the
+Each LNA output carries 213 to 237 fF of wiring and plate capacitance, most of it the
 bottom plate of Cc, against the 50 fF that the schematic had estimated. The BB1 input nodes
 carry 69 to 74 fF.
 
@@ -127,6 +129,17 @@ high, loaded by the three BB1 stages and fed by the bias block. Its limit of 10.
 share of one LNA that 25 dB of conversion gain needs by the plan's gain budget. The planted
 fault ``tests/faults/core_wrong_phase_gate.patch`` straps the lop gates of mixer b1 to the
 neighbouring phase's LO line, and LVS must fail on it.
+
+``layout/core.py`` itself stops on a miss of two rules of the kit's layout rules (SG13G2
+Layout Rules), checked as the rule table words them: TM2.bR, at least 5 um between
+TopMetal2 lines of different nets where one is wider than 5 um and they run side by side
+for more than 50 um (every TopMetal2 line is drawn in the top cell, where the check looks),
+and LU.b, every part of N+ active outside the NWell within 20 um of a substrate tie (the
+reach drawn as a 64-sided polygon inside the 20 um circle). The kit's deck, run by its
+``run_drc.py`` on the tables latchup and topmetal2, reported neither on the core when its
+buses were 3 um apart and its quads had taps at their ends only: its LU.b passes an active
+shape when any part of it lies near a tie. ``tests/test_layout.py`` builds the core as it
+is, and with each of those two drawings as a deliberate test bug.
 
 The receiver's configuration ``signoff/quosix.toml`` simulates the extracted core in every
 row. Magic writes every gate stripe as a device of its own (644 MOS devices against 62 in

@@ -1,4 +1,5 @@
 # QUOSIX core layout in IHP SG13G2: two LNAs and six mixer quads, drawn with the kit's PCells
+import math
 import os
 import sys
 
@@ -587,6 +588,7 @@ STUB_X = {"lop": 28.0, "lon": 34.0}
 STRAP_WIDTH = 2.0
 DRAINS = {}  # baseband net: drain strap x of each stripe, for the route figures
 LO_TOP = -16.6
+TIE_Y = -4.0  # the substrate tie strip, from here to 1 um nearer the switches
 
 
 def draw_quad():
@@ -625,6 +627,13 @@ def draw_quad():
             frame.rect("Via2", center - 0.095, ty - 0.095, center + 0.095, ty + 0.095)
         frame.rect("Via2", center - 0.095, -LO_TOP - 0.095, center + 0.095, -LO_TOP + 0.095)
 
+    # Substrate tie strip along the bus side of the quad, 3 um from the switches' active and
+    # tied to both end taps: the end taps alone leave the middle switches more than 20 um
+    # from a tie (SG13G2 Layout Rules, section 7.2, rule LU.b)
+    frame.place(pcell("ptap1", w=um(QUAD_RIGHT - QUAD_LEFT), l="1u"), QUAD_LEFT, TIE_Y)
+    for x_tap in (QUAD_LEFT, QUAD_RIGHT - 1.0):
+        frame.rect("Metal1", x_tap + 0.2, TIE_Y + 0.5, x_tap + 0.8, 0.0)
+
     # quad tracks, every one across the whole quad
     for net, y in QUAD_TRACKS.items():
         half = QUAD_TRACK_WIDTH.get(net, 0.4) / 2
@@ -653,7 +662,10 @@ CORE_WIDTH = PAIR_WIDTH
 QUAD_Y = 48.0
 PAIR_GAP = 12.0
 BUS_WIDTH = 6.0
-BUSES = {"l2n": 6.0, "l2p": 15.0, "l1n": 24.0, "l1p": 33.0}  # bottom edge above the quads
+# bottom edge above the quads: 6 um buses 5 um apart, the space that the kit's layout rules
+# (SG13G2 Layout Rules, section 5.25, rule TM2.bR) ask beside a TopMetal2 line wider than
+# 5 um over a run of more than 50 um
+BUSES = {"l2n": 6.0, "l2p": 17.0, "l1n": 28.0, "l1p": 39.0}
 LO_ORDER = ["vss", "g1p", "vss", "g2p", "vss", "g3p", "vss", "g1n", "vss", "g2n", "vss", "g3n", "vss"]
 LO_PITCH, LO_WIDTH = 1.2, 0.5
 JOIN_Y = {"p": -41.0, "n": -35.0}  # bottom edges of the baseband joiners
@@ -784,9 +796,8 @@ def draw_core():
     return top, {"drops": drops, "taps": taps, "joiners": joiners, "info": info}
 
 
-# Same-layer spacing between wires of different nets, drawn in one cell
-def check_spacing():
-    problems = []
+# The wires of each net, merged, by cell and layer
+def net_regions():
     groups = {}
     for cell, layer, shape, net in wires:
         groups.setdefault((cell.cell_index(), layer), {}).setdefault(net, []).append(shape)
@@ -797,6 +808,17 @@ def check_spacing():
             for shape in shapes:
                 region.insert(shape.to_itype(layout.dbu))
             regions[net] = region.merged()
+        yield layout.cell(cell_index).name, layer, regions
+
+
+def where(region):
+    return region.bbox().to_dtype(layout.dbu)
+
+
+# Same-layer spacing between wires of different nets, drawn in one cell
+def check_spacing():
+    problems = []
+    for cell_name, layer, regions in net_regions():
         names = sorted(regions)
         gap = int(round(SPACE[layer] / layout.dbu))
         for i, a in enumerate(names):
@@ -804,9 +826,59 @@ def check_spacing():
             for b in names[i + 1:]:
                 hit = grown & regions[b]
                 if not hit.is_empty():
-                    where = hit.bbox().to_dtype(layout.dbu)
-                    problems.append(f"{layout.cell(cell_index).name} {layer}: {a} near {b} at {where}")
+                    problems.append(f"spacing: {cell_name} {layer}: {a} near {b} at {where(hit)}")
     return problems
+
+
+# Wide lines, SG13G2 Layout Rules section 5.25, rule TM2.bR: at least 5 um between two
+# TopMetal2 lines where one is wider than 5 um and they run side by side for more than 50 um.
+# Layer: (width above which the rule holds, space, parallel run above which it holds).
+WIDE_SPACE = {"TopMetal2": (5.0, 5.0, 50.0)}
+
+
+def check_wide_space():
+    problems = {}  # one line for each gap, where both lines are wide
+    for cell_name, layer, regions in net_regions():
+        if layer not in WIDE_SPACE:
+            continue
+        width, space, run = (int(round(v / layout.dbu)) for v in WIDE_SPACE[layer])
+        for a, region in sorted(regions.items()):
+            # the parts of net a wider than the rule's width
+            wide = region.sized(-(width // 2)).sized(width // 2)
+            if wide.is_empty():
+                continue
+            for b in sorted(regions):
+                if b == a:
+                    continue
+                pairs = wide.separation_check(regions[b], space, False, pya.Region.Euclidian, None, run + 1, None)
+                for pair in pairs.each():
+                    box = pair.bbox().to_dtype(layout.dbu)
+                    key = (cell_name, layer, min(a, b), max(a, b), str(box))
+                    problems.setdefault(key, f"TM2.bR: {cell_name} {layer}: wide {a} {pair.distance() * layout.dbu:.2f} um"
+                                             f" from {b} at {box}")
+    return list(problems.values())
+
+
+# Substrate ties, SG13G2 Layout Rules section 7.2, rule LU.b: every part of N+ active outside
+# the NWell lies within 20 um of a p+ substrate tie. The reach of a tie is its shape grown by a
+# 64-sided polygon inside the 20 um circle, so that no part nearer than 20 um by a corner's
+# diagonal passes unchecked, and a part a little nearer may be reported.
+TIE_REACH = 20.0
+
+
+def check_ties(top):
+    def flat(name):
+        return pya.Region(top.begin_shapes_rec(index[name])).merged()
+
+    activ, psd, nwell = flat("Activ"), flat("pSD"), flat("NWell")
+    n_active = (activ - psd) - nwell
+    ties = (activ & psd) - nwell
+    radius = TIE_REACH / layout.dbu
+    circle = pya.Polygon([pya.Point(int(radius * math.cos(2 * math.pi * k / 64)),
+                                    int(radius * math.sin(2 * math.pi * k / 64))) for k in range(64)])
+    far = n_active - ties.minkowski_sum(circle)
+    return [f"LU.b: {top.name} N+ active farther than {TIE_REACH:g} um from a substrate tie at {where(pya.Region(part))}"
+            for part in far.each()]
 
 
 # Route resistance of the drawn wide routes, from the kit's sheet resistances
@@ -852,9 +924,9 @@ def main():
         draw_picture(globals()["picture"])
         return
     top, routes = draw_core()
-    problems = check_spacing()
+    problems = check_spacing() + check_wide_space() + check_ties(top)
     for problem in problems:
-        print("spacing:", problem)
+        print(problem)
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     layout.write(GDS)
     bbox = top.dbbox()
