@@ -48,8 +48,9 @@ instance draws its own mismatch.
   3 fLO, for the impedance around each LNA's output loop.
 - One core with nominal devices, on the plain header, for the nominal admittances. The mean
   of 20 mismatched copies keeps their sampling error as a fixed error of every path, which
-  put the nominal receiver at 67 to 77 dB of HR3 in the first model, against 111 to 117 dB
-  now and 113.7 dB for the nominal transistor receiver at tt.
+  put the nominal receiver at 67 to 77 dB of HR3 in the first model, against 109 to 115 dB
+  now (``make test`` in a clean clone of cda9c85) and 113.8 dB for the nominal transistor
+  receiver at tt (row function_tt).
 - BB1 and SUM, 20 copies in batches of five: BB1's transimpedance and input impedance at
   10 MHz with a test current, loaded by two summing inputs, and SUM's weights of each input
   at 10 MHz with 2 pF per output side.
@@ -230,7 +231,7 @@ drivers and 20 cores (about 10% and 16% of a sigma, one standard error).
      - 4.0%
      - 0.04%
 
-The nominal receiver of each corner reads 111 to 117 dB. The LNA pair's gain mismatch of 3
+The nominal receiver of each corner reads 109 to 115 dB in the model. The LNA pair's gain mismatch of 3
 to 4% left the first stage at 25 to 29 dB, and the summing stage cancels it. Since the LNA
 bias repair (QUOSIX design review, case 21: bias diodes shared by both LNAs, the LNA devices
 written as their drawn stripe groups) the model bench reads an LNA pair gain sigma at 3 fLO
@@ -243,10 +244,11 @@ Error budget
 ------------
 The model bench prints hr3_model at the worst frequency with each error source drawn alone,
 from the same draws as the whole population, and the datasheet gives the table at every
-corner (QUOSIX datasheet, section Error budget of hr3_model). At 1.5 GHz the turn-off timing
-alone reads 49.0 to 50.0 dB, the paths' own errors alone 51.1 dB at ss_cold, 52.5 dB at
-ss_hot, 56.4 dB at tt and 61.5 dB at ff_cold, the turn-on timing alone 60 to 70 dB, and
-each of the LNA pair, BB1 and SUM alone 88 dB or more. The timing sets the figure at every
+corner (QUOSIX datasheet, section Error budget of hr3_model). At 1.5 GHz (``make test`` in a
+clean clone of cda9c85) the turn-off timing alone reads 49.0 to 50.0 dB, the paths' own
+errors alone 51.7 dB at ss_cold, 52.8 dB at ss_hot, 56.2 dB at tt and 61.2 dB at ff_cold,
+the turn-on timing alone 60 to 70 dB, and each of the LNA pair, BB1 and SUM alone 85 dB or
+more. The timing sets the figure at every
 corner, and at the slow corners the paths come close.
 
 The receiver's own Monte Carlo

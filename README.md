@@ -22,14 +22,15 @@ gain mismatch leaves of the third harmonic in the first stage. The ADC is off-ch
 
 ## Results
 
-Every figure below but the two noise rows comes from one `make test` (`.ci/run` in a fresh
-clone of commit 3474141, with `HOME` empty), which runs `signoff run` on `signoff/core.toml` and on
+Every figure below comes from one `make test` (`.ci/run` in a fresh clone of commit
+cda9c85, with `HOME` empty), which runs `signoff run` on `signoff/core.toml` and on
 `signoff/quosix.toml`. The core ended SIGNOFF PASS, and the receiver SIGNOFF OPEN with every
 row met and one planted fault's entry open, as listed in `signoff/pending` (see below).
-That commit repaired the LNA bias (design review cases 21 to 23, `doc/failures.rst`) and
-added rows op_margin, cg_current and hr3_stage1_model. Rows nf and nf_typ come from
-`signoff sim signoff/quosix.toml nf` on commit e074f59, which takes the source's noise at
-290 K at every corner, as a noise figure is defined. The datasheet (`doc/datasheet.rst`) gives every row with its source
+That commit drew the LNA output buses 5 um apart and a substrate tie strip along each mixer
+quad (`doc/layout.rst`). The LNA bias repair of commit 3474141 (design review cases 21 to
+23, `doc/failures.rst`) added rows op_margin, cg_current and hr3_stage1_model, and since
+commit e074f59 the nf bench takes the source's noise at 290 K at every corner, as a noise
+figure is defined. The datasheet (`doc/datasheet.rst`) gives every row with its source
 and the command that repeats it, and the main curves. The receiver's rows simulate the drawn core as extracted (C only,
 `make extract`) and the other blocks as schematic with estimated wire loads, at the four
 corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
@@ -39,19 +40,19 @@ Rows at fLO = 1 GHz unless stated.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| function_tt: HR3, nominal devices | at least 40 dB | 113.7 dB | tt | extracted core |
-| function: HR3, nominal devices | at least 40 dB | 113.0 dB | ss_hot (113.7 to 118.7 dB elsewhere) | extracted core |
-| hr3: HR3, two fixed-seed mismatch samples | at least 40 dB | 55.8 dB | ss_hot, sample 2 (56.5 to 64.1 dB elsewhere) | extracted core |
+| function_tt: HR3, nominal devices | at least 40 dB | 113.8 dB | tt | extracted core |
+| function: HR3, nominal devices | at least 40 dB | 113.0 dB | ss_hot (113.8 to 118.7 dB elsewhere) | extracted core |
+| hr3: HR3, two fixed-seed mismatch samples | at least 40 dB | 55.8 dB | ss_hot, sample 2 (56.4 to 64.1 dB elsewhere) | extracted core |
 | hr3_model: HR3 at the 1st percentile of 1,000 drawn receivers, 0.5 to 1.5 GHz | at least 40 dB | 47.2 dB (95% bounds 46.1 to 47.6) | ss_hot, 1.5 GHz (47.5 to 49.5 dB elsewhere) | model on block Monte Carlo runs (extracted core) |
 | gain: conversion gain, RF pins to summing outputs | at least 25 dB | 27.4 dB | ss_hot | extracted core |
 | nf: DSB noise figure at 4 MHz | at most 9 dB | 6.57 dB | ss_hot (4.89 to 5.77 dB elsewhere) | estimate from .noise, extracted core |
 | blocker: desensitisation | at most 1 dB | 0.02 dB | ss_cold | extracted core |
 | power, with the LO drivers | at most 44 mW | 35.7 mW (the LO sources deliver another 4.2 mW to the drivers' inputs) | tt | extracted core |
-| agreement: model gain against the transistor receiver, 0.5, 1 and 1.5 GHz | at most 1 dB | 0.56 dB | tt, 1.5 GHz (0.16 and 0.42 dB) | model and extracted core |
+| agreement: model gain against the transistor receiver, 0.5, 1 and 1.5 GHz | at most 1 dB | 0.57 dB | tt, 1.5 GHz (0.16 and 0.42 dB) | model and extracted core |
 | s11 (stretch), 0.5, 1 and 1.5 GHz | at most -10 dB | -8.2 dB, missed at 1.5 GHz at every corner | ss_hot, 1.5 GHz | extracted core |
 | nf_typ (stretch) | at most 7 dB | 5.77 dB | tt | estimate from .noise, extracted core |
 | pm_bb1_dm | at least 45 deg | 79.8 deg | ff_cold | extracted core |
-| pm_bb1_cm | at least 45 deg | 76.4 deg | ff_cold | extracted core |
+| pm_bb1_cm | at least 45 deg | 76.5 deg | ff_cold | extracted core |
 | pm_sum_dm | at least 45 deg | 59.4 deg | ff_cold | extracted core |
 | pm_sum_cm | at least 45 deg | 73.1 deg | ff_cold | extracted core |
 | pm_lna_cm | at least 45 deg | 59.8 deg | ff_cold | extracted core |
@@ -59,19 +60,19 @@ Rows at fLO = 1 GHz unless stated.
 | startup: CM error 2 us after a 1 us ramp | at most 20 mV | 2.9 mV | ss_hot | extracted core |
 | startup_iref_late (own row) | at most 20 mV | 2.9 mV | ss_hot | extracted core |
 | startup_outputs_high (own row) | at most 20 mV | 2.9 mV | ss_hot | extracted core |
-| phase_map (own row): departure from the plan's phase map | at most 0.1 path | 0.004 | ss_cold | extracted core |
+| phase_map (own row): departure from the plan's phase map | at most 0.1 path | 0.0055 | ss_cold | extracted core |
 | lodrv_turnoff (own row): switch turn-off sigma, 1.5 GHz | at most 0.3 ps | 0.256 ps | ss_cold, sample 1 | schematic driver, extracted LO line load |
 | lodrv_gap (own row): gap to the next phase less four sigma, 1.5 GHz | at least 0 ps | 2.30 ps | ff_cold, sample 2 | schematic driver, extracted LO line load |
 | op_margin (own row): smallest Vds - Vdsat of every LNA, OTA and bias MOS, LO low | at least 50 mV | 54.7 mV (xmncs, the CS reference's mirror) | ss_hot (70.5 to 109.5 mV elsewhere) | extracted core |
 | cg_current (own row): common-gate current against 400 uA, LO low | at most 10% | 7.3% (371 uA) | ss_cold (379, 401 and 424 uA at ss_hot, tt, ff_cold) | extracted core |
-| hr3_stage1_model (own row): first-stage HR3 at the 1st percentile, 0.5 to 1.5 GHz | at least 30 dB | 36.2 dB | ff_cold (37.5 to 39.3 dB elsewhere) | model on block Monte Carlo runs (extracted core) |
+| hr3_stage1_model (own row): first-stage HR3 at the 1st percentile, 0.5 to 1.5 GHz | at least 30 dB | 36.1 dB | ff_cold (37.0 to 38.3 dB elsewhere) | model on block Monte Carlo runs (extracted core) |
 | gm_a (`signoff/core.toml`): core into BB1 A, lo1p high | at least 10.1 mS | 17.0 mS | ss_hot | extracted core |
 
 The two samples of row hr3 at each corner are samples, not a margin: they land near the
 middle of the mismatch population, and row hr3_model judges the population. Its worst
 figure is at 1.5 GHz at every corner, set by the LO drivers' turn-off timing (0.22 to
 0.28 ps per path). The LNA pair's gain mismatch at 3fLO of 0.63 to 1.13% (2.9 to 4.0%
-before the bias repair) leaves the first stage at 36.2 to 39.3 dB at the 1st percentile (25
+before the bias repair) leaves the first stage at 36.1 to 38.3 dB at the 1st percentile (25
 to 29 dB before), and the summing stage cancels it; with each LNA device written as one
 instance in place of its two stripe groups it reads 1.69% and 32.9 dB at ff_cold (design
 review case 21). Against 20
@@ -92,12 +93,12 @@ rows by far, and the mismatch samples read within 0.1 dB of gear. CPU time below
 gear figures and those of the commit before.
 
 Other figures of the same runs: gain 29.7 dB at tt (27.4 to 31.5 dB over the corners),
-first-stage HR3 (at the BB1 outputs) 41.1 to 54.2 dB, output phase error at most 0.51
+first-stage HR3 (at the BB1 outputs) 40.4 to 52.2 dB, output phase error at most 0.51
 degrees, supply power 43.6 mW at ff_cold (the power row is at tt), power that the six LO
 sources deliver to the drivers' inputs (C V^2 f of those inputs, which an on-chip LO
 generator would pay from vdd) 4.22 mW at tt, 3.11 to 3.15 mW at the slow corners and
 5.51 mW at ff_cold at 1 GHz, s11 of -13.5, -11.1 and -9.0 dB at 0.5, 1 and 1.5 GHz at tt,
-and the noise factor at tt (from the nf run above) split as source 1.03, LNA common-source
+and the noise factor at tt split as source 1.03, LNA common-source
 inverters 1.73, common-gate devices 0.29, DC returns 0.17, switches 0.08 and baseband stages
 0.46. The operating point (`op` bench) puts the common-gate current at 371 to 424 uA and the
 smallest saturation margins at 54.7 mV in the bias block (xmncs, ss_hot), 63.5 mV in the
@@ -252,8 +253,11 @@ The core (two LNAs and six mixer quads, 552 x 367 um) is drawn by `layout/core.p
 kit's PCells: the two LNAs' common-gate, common-source and sink devices, Ca and Cb
 interleaved in common centroid, each mixer quad in common centroid with end dummies, the
 six LO lines of equal length between vss shields, and matched wide routes from the LNA
-outputs to the mixers and on to the BB1 ports. `doc/layout.rst` gives the floor plan and the
-extracted LO line capacitances and route resistances. No GDS or extraction is committed.
+outputs to the mixers and on to the BB1 ports. The script stops on a miss of two rules of
+the kit's layout rules that it checks itself, the space beside wide TopMetal2 (TM2.bR) and
+the reach of substrate ties (LU.b), and `tests/test_layout.py` plants a miss of each.
+`doc/layout.rst` gives the floor plan and the extracted LO line capacitances and route
+resistances. No GDS or extraction is committed.
 
 ## Benches
 
