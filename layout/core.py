@@ -832,8 +832,8 @@ def check_spacing():
 
 # Wide lines, SG13G2 Layout Rules section 5.25, rule TM2.bR: at least 5 um between two
 # TopMetal2 lines where one is wider than 5 um and they run side by side for more than 50 um.
-# Layer: (width above which the rule holds, space, parallel run above which it holds).
-WIDE_SPACE = {"TopMetal2": (5.0, 5.0, 50.0)}
+# Layer: (rule, width above which it holds, space, parallel run above which it holds).
+WIDE_SPACE = {"TopMetal2": ("TM2.bR", 5.0, 5.0, 50.0)}
 
 
 def check_wide_space():
@@ -841,7 +841,8 @@ def check_wide_space():
     for cell_name, layer, regions in net_regions():
         if layer not in WIDE_SPACE:
             continue
-        width, space, run = (int(round(v / layout.dbu)) for v in WIDE_SPACE[layer])
+        rule, *sizes = WIDE_SPACE[layer]
+        width, space, run = (int(round(v / layout.dbu)) for v in sizes)
         for a, region in sorted(regions.items()):
             # the parts of net a wider than the rule's width
             wide = region.sized(-(width // 2)).sized(width // 2)
@@ -854,15 +855,15 @@ def check_wide_space():
                 for pair in pairs.each():
                     box = pair.bbox().to_dtype(layout.dbu)
                     key = (cell_name, layer, min(a, b), max(a, b), str(box))
-                    problems.setdefault(key, f"TM2.bR: {cell_name} {layer}: wide {a} {pair.distance() * layout.dbu:.2f} um"
+                    problems.setdefault(key, f"{rule}: {cell_name} {layer}: wide {a} {pair.distance() * layout.dbu:.2f} um"
                                              f" from {b} at {box}")
     return list(problems.values())
 
 
 # Substrate ties, SG13G2 Layout Rules section 7.2, rule LU.b: every part of N+ active outside
 # the NWell lies within 20 um of a p+ substrate tie. The reach of a tie is its shape grown by a
-# 64-sided polygon inside the 20 um circle, so that no part nearer than 20 um by a corner's
-# diagonal passes unchecked, and a part a little nearer may be reported.
+# 64-sided polygon inside the 20 um circle: a part farther than 20 um is always reported, and
+# one up to 0.12% nearer may be reported too.
 TIE_REACH = 20.0
 
 
