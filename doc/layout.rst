@@ -135,11 +135,11 @@ Layout Rules), checked as the rule table words them: TM2.bR, at least 5 um betwe
 TopMetal2 lines of different nets where one is wider than 5 um and they run side by side
 for more than 50 um (every TopMetal2 line is drawn in the top cell, where the check looks),
 and LU.b, every part of N+ active outside the NWell within 20 um of a substrate tie (the
-reach drawn as a 64-sided polygon inside the 20 um circle). The kit's deck, run by its
-``run_drc.py`` on the tables latchup and topmetal2, reported neither on the core when its
-buses were 3 um apart and its quads had taps at their ends only: its LU.b passes an active
-shape when any part of it lies near a tie. ``tests/test_layout.py`` builds the core as it
-is, and with each of those two drawings as a deliberate test bug.
+reach drawn as a 64-sided polygon inside the 20 um circle). ``tests/test_layout.py`` builds
+the core as it is, and with each of two deliberate test bugs: the buses 3 um apart, and the
+quads without their tie strips. The kit's deck, run by its ``run_drc.py`` on the tables
+latchup and topmetal2, passes both of those drawings; its LU.b passes an active shape when
+any part of it lies near a tie.
 
 The receiver's configuration ``signoff/quosix.toml`` simulates the extracted core in every
 row. Magic writes every gate stripe as a device of its own (644 MOS devices against 62 in
