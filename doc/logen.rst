@@ -310,7 +310,7 @@ own 50.
      - Corner
    * - function_g
      - at least 40 dB
-     - 25.8 dB, not met (out1 50.2, out2 26.2 dB; gain 27.2 dB)
+     - 25.8 dB, not met (out1 50.1, out2 26.3 dB; gain 27.2 dB)
      - tt
    * - power_g
      - at most 44 mW
