@@ -796,9 +796,10 @@ def draw_core():
     return top, {"drops": drops, "taps": taps, "joiners": joiners, "info": info}
 
 
-# The wires of each net, merged, by cell and layer
+# The wires of each net, merged, by cell and layer: (cell name, layer, {net: region})
 def net_regions():
     groups = {}
+    merged = []
     for cell, layer, shape, net in wires:
         groups.setdefault((cell.cell_index(), layer), {}).setdefault(net, []).append(shape)
     for (cell_index, layer), nets in groups.items():
@@ -808,7 +809,8 @@ def net_regions():
             for shape in shapes:
                 region.insert(shape.to_itype(layout.dbu))
             regions[net] = region.merged()
-        yield layout.cell(cell_index).name, layer, regions
+        merged.append((layout.cell(cell_index).name, layer, regions))
+    return merged
 
 
 def where(region):
@@ -816,9 +818,9 @@ def where(region):
 
 
 # Same-layer spacing between wires of different nets, drawn in one cell
-def check_spacing():
+def check_spacing(nets):
     problems = []
-    for cell_name, layer, regions in net_regions():
+    for cell_name, layer, regions in nets:
         names = sorted(regions)
         gap = int(round(SPACE[layer] / layout.dbu))
         for i, a in enumerate(names):
@@ -836,9 +838,9 @@ def check_spacing():
 WIDE_SPACE = {"TopMetal2": ("TM2.bR", 5.0, 5.0, 50.0)}
 
 
-def check_wide_space():
+def check_wide_space(nets):
     problems = {}  # one line for each gap, where both lines are wide
-    for cell_name, layer, regions in net_regions():
+    for cell_name, layer, regions in nets:
         if layer not in WIDE_SPACE:
             continue
         rule, *sizes = WIDE_SPACE[layer]
@@ -925,7 +927,8 @@ def main():
         draw_picture(globals()["picture"])
         return
     top, routes = draw_core()
-    problems = check_spacing() + check_wide_space() + check_ties(top)
+    nets = net_regions()
+    problems = check_spacing(nets) + check_wide_space(nets) + check_ties(top)
     for problem in problems:
         print(problem)
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
