@@ -9,8 +9,8 @@ the model against the receiver's own Monte Carlo (cases 25, 33 and 34), and its 
 21 to 23 and 26). This table keeps each case that held, what was changed, and the run that
 now covers it. Cases 27, 28, 31 and 32 concern the LO generator variant, whose first cut
 leaves cases 27 and 28 open; cases 29 and 30 concern the third-order baseband, which is
-not built yet. Case 36 concerns the noise measurement, and case 37 the drawn core's layout rules. Commands are run from the project
-root.
+not built yet. Case 36 concerns the noise measurement, and case 37 the drawn core's layout
+rules. Commands are run from the project root.
 
 .. list-table::
    :header-rows: 1

@@ -210,7 +210,8 @@ the core ran for over 12 minutes without finishing. The strips are 1 um tall.
 Layout rules that the DRC run did not show
 ------------------------------------------
 Two rules of the kit's layout rules (SG13G2 Layout Rules, sections 5.25 and 7.2) were
-broken in the core while its DRC passed. The four LNA output buses, 6 um TopMetal2 lines
+broken in the core of commit d587476 while its DRC passed (figures from the layout script's
+own checks of both rules, drawn geometry). The four LNA output buses, 6 um TopMetal2 lines
 running side by side for over 200 um, were 3 um apart, where TM2.bR asks 5 um beside a line
 wider than 5 um over a run of more than 50 um. The mixer quads had substrate taps only at
 their two ends, 44.8 um apart, so parts of the two middle switch stripes of each quad lay

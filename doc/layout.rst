@@ -55,9 +55,10 @@ Figures
 -------
 
 The capacitances are the core's own wiring, summed from the C lines of the extracted
-netlist (``make extract``, Magic, C only). The route resistances come from the drawn
-geometry and the kit's typical sheet resistances (``make routes``), without vias and without
-the part of each LNA output bus that its three paths share.
+netlist (``make extract`` on commit cda9c85, Magic, C only). The route resistances come from
+the drawn geometry of the same commit and the kit's typical sheet resistances (``make
+routes``), without vias and without the part of each LNA output bus that its three paths
+share.
 
 .. list-table:: LO gate wiring capacitance (extracted)
    :header-rows: 1

@@ -231,9 +231,9 @@ drivers and 20 cores (about 10% and 16% of a sigma, one standard error).
      - 4.0%
      - 0.04%
 
-The nominal receiver of each corner reads 109 to 115 dB in the model. The LNA pair's gain mismatch of 3
-to 4% left the first stage at 25 to 29 dB, and the summing stage cancels it. Since the LNA
-bias repair (QUOSIX design review, case 21: bias diodes shared by both LNAs, the LNA devices
+The nominal receiver of each corner reads 109 to 115 dB in the model. The LNA pair's gain
+mismatch of 3 to 4% left the first stage at 25 to 29 dB, and the summing stage cancels it.
+Since the LNA bias repair (QUOSIX design review, case 21: bias diodes shared by both LNAs, the LNA devices
 written as their drawn stripe groups) the model bench reads an LNA pair gain sigma at 3 fLO
 of 0.63, 0.77, 0.98 and 1.13% and a first-stage HR3 at the 1st percentile of 39.3, 38.3,
 37.5 and 36.2 dB at ss_cold, ss_hot, tt and ff_cold, with hr3_model at 47.5, 47.2, 48.1 and
